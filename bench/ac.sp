@@ -1,0 +1,53 @@
+cowbird channel small-signal gain and band edges
+* ------------------------------------------------------------------------
+* ac.sp
+* Channel gain at 10 Hz and both -3 dB edges
+* ------------------------------------------------------------------------
+
+.option gmin=1e-15
+
+* ---------------------------------------------------------------- supplies
+vdd    vdd   0     {vdd}
+vdig   vdig  0     {vdig}
+vref   vrefs 0     0.5
+rref   vrefs vref  1k
+
+* ---------------------------------------------------------------- code 16, restore low
+rc0    code0 0     10k
+rc1    code1 0     10k
+rc2    code2 0     10k
+rc3    code3 0     10k
+rc4    code4 vdig  10k
+rrst   restore 0   10k
+
+* ---------------------------------------------------------------- electrodes
+* 300 mV of electrode offset on inp; half the drive on each lead
+vsigp  sigp  0     dc 0.3 ac 0.5
+vsign  sign  0     dc 0   ac 0.5 180
+rep    sigp  inp   51k
+cep    sigp  inp   47n
+ren    sign  inn   51k
+cen    sign  inn   47n
+
+* ---------------------------------------------------------------- channel
+.include ../spice/cowbird_channel.spice
+xch    vdd 0 inp inn vref out restore code0 code1 code2 code3 code4 cowbird_channel
+cload  out   0     10p
+
+.control
+set num_threads=1
+op
+let ibias_op = 1e6*@m.xch.xbias.xn3u.msky130_fd_pr__nfet_01v8_lvt[id]
+echo "op check: ibias uA $&ibias_op gn-gp $&v(xch.gn) $&v(xch.gp) out vref $&v(out) $&v(vref) pbias $&v(xch.pbias)"
+let idd_op = -i(vdd)*1e6
+echo "op check: idd uA $&idd_op"
+
+ac dec 20 1e-5 100k
+let gain = db(v(out)/(v(sigp)-v(sign)))
+meas ac gain_db find gain at=10
+let edge = gain_db - 3
+meas ac f3db_hz when gain=$&edge fall=last
+meas ac flow_hz when gain=$&edge rise=1
+.endc
+
+.end

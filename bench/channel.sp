@@ -1,0 +1,51 @@
+cowbird channel full-swing transient
+* ------------------------------------------------------------------------
+* channel.sp
+* 5 mVpp at 20 Hz on offset and mains common mode
+* ------------------------------------------------------------------------
+
+.option gmin=1e-15
+
+* ---------------------------------------------------------------- supplies
+vdd    vdd   0     {vdd}
+vdig   vdig  0     {vdig}
+vref   vrefs 0     0.5
+rref   vrefs vref  1k
+
+* ---------------------------------------------------------------- code 16, restore low
+rc0    code0 0     10k
+rc1    code1 0     10k
+rc2    code2 0     10k
+rc3    code3 0     10k
+rc4    code4 vdig  10k
+rrst   restore 0   10k
+
+* ---------------------------------------------------------------- electrodes
+* 2.5 mV amplitude on each lead in antiphase, 300 mV offset on inp, and 50 mV
+* of 50 Hz common mode on both leads
+vcm    cm    0     dc 0 sin(0 50m 50)
+vsigp  sigp  cm    dc 0.3 sin(0 1.25m 20)
+vsign  sign  cm    dc 0   sin(0 -1.25m 20)
+rep    sigp  inp   51k
+cep    sigp  inp   47n
+ren    sign  inn   51k
+cen    sign  inn   47n
+
+* ---------------------------------------------------------------- channel
+.include ../spice/cowbird_channel.spice
+xch    vdd 0 inp inn vref out restore code0 code1 code2 code3 code4 cowbird_channel
+cload  out   0     10p
+
+.control
+set num_threads=1
+op
+let ibias_op = 1e6*@m.xch.xbias.xn3u.msky130_fd_pr__nfet_01v8_lvt[id]
+echo "op check: ibias uA $&ibias_op gn-gp $&v(xch.gn) $&v(xch.gp) out vref $&v(out) $&v(vref) pbias $&v(xch.pbias)"
+
+* The step is capped at 20 us, so the MHz poles inside the amplifier do not
+* set the step count.
+tran 20u 0.2 0 20u
+write channel.raw v(out) v(vref) v(sigp) v(sign)
+.endc
+
+.end

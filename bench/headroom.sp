@@ -1,0 +1,62 @@
+cowbird channel tail headroom
+* ------------------------------------------------------------------------
+* headroom.sp
+* Tail current lost as the amplifier supply falls
+* ------------------------------------------------------------------------
+
+.option gmin=1e-15
+
+* ---------------------------------------------------------------- supplies
+* The OTA and the output stage share vdda, 100 mV above the corner's supply
+* at first; the bias stays on the corner's supply.
+vdd    vdd   0     {vdd}
+vdda   vdda  0     {vdd+0.1}
+vdota  vdda  vota  0
+vdout  vdda  vout  0
+vdig   vdig  0     {vdig}
+vref   vrefs 0     0.5
+rref   vrefs vref  1k
+
+* ---------------------------------------------------------------- code 16, restore high
+rc0    code0 0     10k
+rc1    code1 0     10k
+rc2    code2 0     10k
+rc3    code3 0     10k
+rc4    code4 vdig  10k
+* Restore is held high in this DC bench, so the switches rather than the
+* simulator's gmin set the gates. At 0 C gmin across the pseudo-resistors'
+* well junctions pulls floating gates about 86 mV under vref.
+rrst   restore vdig 10k
+
+* ---------------------------------------------------------------- electrodes, at rest
+vsigp  sigp  0     0.3
+vsign  sign  0     0
+rep    sigp  inp   51k
+cep    sigp  inp   47n
+ren    sign  inn   51k
+cen    sign  inn   47n
+
+* ---------------------------------------------------------------- channel, by block
+xbias  vdd 0 code0 code1 code2 code3 code4 ibiasb  cowbird_bias
+vib    ibias ibiasb 0
+xota   vota 0 gp gn o1 out ibias pbias             cowbird_ota
+xout   vout 0 o1 out pbias                         cowbird_output
+xfb    inp inn gp gn out vref restore 0            cowbird_feedback
+cload  out   0     10p
+
+.control
+set num_threads=1
+op
+let ib = i(vib)*1e6
+let tail_hi = (i(vdota) - i(vib))*1e6
+echo "op check: ibias uA $&ib gn-gp $&v(gn) $&v(gp) out vref $&v(out) $&v(vref)"
+let vlow = v(vdd)
+alter vdda dc = $&vlow
+op
+let tail_lo = (i(vdota) - i(vib))*1e6
+let loss = 100*(op1.tail_hi - tail_lo)/op1.tail_hi
+echo "op check: tail uA $&op1.tail_hi to $&tail_lo"
+echo "tail_loss_pct = $&loss"
+.endc
+
+.end

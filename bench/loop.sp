@@ -1,0 +1,87 @@
+cowbird channel loop gain and phase margin
+* ------------------------------------------------------------------------
+* loop.sp
+* Loop gain by double injection at the output
+* ------------------------------------------------------------------------
+
+.option gmin=1e-15
+
+* ---------------------------------------------------------------- supplies
+vdd    vdd   0     {vdd}
+vdig   vdig  0     {vdig}
+vref   vrefs 0     0.5
+rref   vrefs vref  1k
+
+* ---------------------------------------------------------------- code 16, restore low
+rc0    code0 0     10k
+rc1    code1 0     10k
+rc2    code2 0     10k
+rc3    code3 0     10k
+rc4    code4 vdig  10k
+vrst   rstd  0     0
+rrst   rstd  restore 10k
+
+* ---------------------------------------------------------------- electrodes
+vsigp  sigp  0     0.3
+vsign  sign  0     0
+rep    sigp  inp   51k
+cep    sigp  inp   47n
+ren    sign  inn   51k
+cen    sign  inn   47n
+
+* ---------------------------------------------------------------- channel, opened at out
+* The probe sits between the output stage and the feedback network, so the
+* Cc loop inside the amplifier stays closed.
+xbias  vdd 0 code0 code1 code2 code3 code4 ibiasb  cowbird_bias
+vib    ibias ibiasb 0
+xota   vdd 0 gp gn o1 out ibias pbias              cowbird_ota
+xout   vdd 0 o1 out pbias                          cowbird_output
+xfb    inp inn gp gn fbo vref restore 0            cowbird_feedback
+cload  out   0     10p
+vinj   fbo   out   dc 0 ac 1
+iinj   0     fbo   dc 0 ac 0
+
+.control
+set num_threads=1
+op
+let ibias_op = 1e6*i(vib)
+echo "op check: ibias uA $&ibias_op gn-gp $&v(gn) $&v(gp) out vref $&v(out) $&v(vref)"
+
+* voltage, then current injection, restore low
+ac dec 20 1 100meg
+let tv = -v(out)/v(fbo)
+alter vinj ac = 0
+alter iinj ac = 1
+ac dec 20 1 100meg
+let ti = i(vinj)/(1 - i(vinj))
+let loopgain = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let tdb = db(loopgain)
+let tph = 180/pi*cph(loopgain)
+meas ac fc_hz when tdb=0 fall=1
+meas ac phase_fc find tph at=fc_hz
+let pm = 180 + phase_fc
+echo "pm_deg = $&pm"
+
+* the same with restore held high
+let vhigh = op1.vdig
+alter vrst dc = $&vhigh
+op
+echo "op check: restore $&v(restore) gn-gp $&v(gn) $&v(gp) out vref $&v(out) $&v(vref)"
+alter vinj ac = 1
+alter iinj ac = 0
+ac dec 20 1 100meg
+let tv = -v(out)/v(fbo)
+alter vinj ac = 0
+alter iinj ac = 1
+ac dec 20 1 100meg
+let ti = i(vinj)/(1 - i(vinj))
+let loopgain = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
+let tdb = db(loopgain)
+let tph = 180/pi*cph(loopgain)
+meas ac fc_restore_hz when tdb=0 fall=1
+meas ac phase_restore_fc find tph at=fc_restore_hz
+let pmr = 180 + phase_restore_fc
+echo "pm_restore_deg = $&pmr"
+.endc
+
+.end

@@ -1,0 +1,54 @@
+cowbird channel supply rejection at 50 Hz
+* ------------------------------------------------------------------------
+* psrr.sp
+* Differential gain over supply gain at 50 Hz
+* ------------------------------------------------------------------------
+
+.option gmin=1e-15
+
+* ---------------------------------------------------------------- supplies
+vdd    vdd   0     dc {vdd} ac 0
+vdig   vdig  0     {vdig}
+vref   vrefs 0     0.5
+rref   vrefs vref  1k
+
+* ---------------------------------------------------------------- code 16, restore low
+rc0    code0 0     10k
+rc1    code1 0     10k
+rc2    code2 0     10k
+rc3    code3 0     10k
+rc4    code4 vdig  10k
+rrst   restore 0   10k
+
+* ---------------------------------------------------------------- electrodes
+vsigp  sigp  0     dc 0.3 ac 0.5
+vsign  sign  0     dc 0   ac 0.5 180
+rep    sigp  inp   51k
+cep    sigp  inp   47n
+ren    sign  inn   51k
+cen    sign  inn   47n
+
+* ---------------------------------------------------------------- channel
+.include ../spice/cowbird_channel.spice
+xch    vdd 0 inp inn vref out restore code0 code1 code2 code3 code4 cowbird_channel
+cload  out   0     10p
+
+.control
+set num_threads=1
+op
+let ibias_op = 1e6*@m.xch.xbias.xn3u.msky130_fd_pr__nfet_01v8_lvt[id]
+echo "op check: ibias uA $&ibias_op gn-gp $&v(xch.gn) $&v(xch.gp) out vref $&v(out) $&v(vref) pbias $&v(xch.pbias)"
+
+* differential, then the supply alone
+ac lin 1 50 50
+let adm = mag(v(out)/(v(sigp)-v(sign)))
+alter @vsigp[acmag] = 0
+alter @vsign[acmag] = 0
+alter @vdd[acmag] = 1
+ac lin 1 50 50
+let avdd = mag(v(out)/v(vdd))
+let psrr = 20*log10(ac1.adm/avdd)
+echo "psrr_db = $&psrr"
+.endc
+
+.end

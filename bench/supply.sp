@@ -1,0 +1,49 @@
+cowbird channel supply current
+* ------------------------------------------------------------------------
+* supply.sp
+* Channel supply current from a transient
+* ------------------------------------------------------------------------
+
+.option gmin=1e-15
+
+* ---------------------------------------------------------------- supplies
+vdd    vdd   0     {vdd}
+vdig   vdig  0     {vdig}
+vref   vrefs 0     0.5
+rref   vrefs vref  1k
+
+* ---------------------------------------------------------------- code 16, restore low
+rc0    code0 0     10k
+rc1    code1 0     10k
+rc2    code2 0     10k
+rc3    code3 0     10k
+rc4    code4 vdig  10k
+rrst   restore 0   10k
+
+* ---------------------------------------------------------------- electrodes, at rest
+vsigp  sigp  0     0.3
+vsign  sign  0     0
+rep    sigp  inp   51k
+cep    sigp  inp   47n
+ren    sign  inn   51k
+cen    sign  inn   47n
+
+* ---------------------------------------------------------------- channel
+.include ../spice/cowbird_channel.spice
+xch    vdd 0 inp inn vref out restore code0 code1 code2 code3 code4 cowbird_channel
+cload  out   0     10p
+
+.control
+set num_threads=1
+op
+let ibias_op = 1e6*@m.xch.xbias.xn3u.msky130_fd_pr__nfet_01v8_lvt[id]
+echo "op check: ibias uA $&ibias_op gn-gp $&v(xch.gn) $&v(xch.gp) out vref $&v(out) $&v(vref) pbias $&v(xch.pbias)"
+
+* The current is read from a transient, because a failed operating point
+* falls back silently to one.
+tran 1u 2m 0 10u
+let idd = -i(vdd)*1e6
+meas tran idd_ua avg idd from=1m to=2m
+.endc
+
+.end

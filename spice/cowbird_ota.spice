@@ -1,0 +1,47 @@
+* ------------------------------------------------------------------------
+* cowbird_ota.spice
+* First stage with split-length loads and indirect compensation
+* ------------------------------------------------------------------------
+
+.subckt cowbird_ota vdd vss inp inn o1 out ibias pbias
+
+* ---------------------------------------------------------------- bias mirror
+* unit lvt PMOS 80/8: deep weak inversion and long L, so the tail holds its
+* current with 0.13 V across it at sf, 1.1 V and 0 C
+xmref  ibias pbias vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=160 l=8 ad=46.4 as=46.4 pd=320.6  ps=320.6  $ 2 units, 1.0 uA
+xmtail tail  pbias vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=400 l=8 ad=116  as=116  pd=800.6  ps=800.6  $ 5 units, 2.5 uA
+
+* ---------------------------------------------------------------- input pair
+* two 1000/1.5 halves a side (the kit bins stop at W 1000, and four halves suit
+* a common-centroid pair); W/L 1333 holds the source-gate voltage near 0.45 V at
+* sf and 0 C, L 1.5 gives output resistance, 3000 um2 a side for flicker
+xmp    o1    inp  tail  tail  sky130_fd_pr__pfet_01v8_lvt w=1000 l=1.5 ad=290 as=290 pd=2000.6 ps=2000.6
+xmp2   o1    inp  tail  tail  sky130_fd_pr__pfet_01v8_lvt w=1000 l=1.5 ad=290 as=290 pd=2000.6 ps=2000.6
+xmn    dn    inn  tail  tail  sky130_fd_pr__pfet_01v8_lvt w=1000 l=1.5 ad=290 as=290 pd=2000.6 ps=2000.6
+xmn2   dn    inn  tail  tail  sky130_fd_pr__pfet_01v8_lvt w=1000 l=1.5 ad=290 as=290 pd=2000.6 ps=2000.6
+
+* ---------------------------------------------------------------- split-length loads
+* W/L 40 keeps the gate-source voltage near 0.33 V at fs and 70 C, so the pair
+* keeps 4 UT of source-drain voltage at 0.45 V common mode; 4000 um2 a load
+* for flicker, because nfet flicker dominates the noise budget
+xmdt   dn    dn   dsplit vss  sky130_fd_pr__nfet_01v8_lvt w=400 l=5 ad=116 as=116 pd=800.6 ps=800.6
+xmdb   dsplit dn  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=400 l=5 ad=116 as=116 pd=800.6 ps=800.6
+xmot   o1    dn   split vss   sky130_fd_pr__nfet_01v8_lvt w=400 l=5 ad=116 as=116 pd=800.6 ps=800.6
+xmob   split dn   vss   vss   sky130_fd_pr__nfet_01v8_lvt w=400 l=5 ad=116 as=116 pd=800.6 ps=800.6
+
+* ---------------------------------------------------------------- compensation
+* Cc returns to the low-impedance split node, not to o1 (indirect compensation);
+* 4 pF puts the loop crossover near 16 kHz, under a tenth of the output pole
+xcc    split out sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6  $ bottom plate (c1) on the driven output
+
+* ---------------------------------------------------------------- wire estimates
+cwt    tail  vss 20f
+cwo1   o1    vss 10f
+cwdn   dn    vss 10f
+cwsp   split vss 5f
+cwpb   pbias vss 10f
+
+* ibias and pbias are one net drawn as two pins; 10 ohm of metal between them
+rwpb   ibias pbias 10
+
+.ends cowbird_ota
