@@ -25,7 +25,7 @@ rc3    code3 0     10k
 rc4    code4 vdig  10k
 * Restore is held high in this DC bench, so the switches rather than the
 * simulator's gmin set the gates. At 0 C gmin across the pseudo-resistors'
-* well junctions pulls floating gates about 86 mV under vref.
+* well junctions pulls floating gates about 100 mV under vref.
 rrst   restore vdig 10k
 
 * ---------------------------------------------------------------- electrodes, at rest

@@ -20,7 +20,7 @@ rc3    code3 0     10k
 rc4    code4 vdig  10k
 * Restore is held high in this DC bench, so the switches rather than the
 * simulator's gmin set the gates. At 0 C gmin across the pseudo-resistors'
-* well junctions pulls floating gates about 86 mV under vref.
+* well junctions pulls floating gates about 100 mV under vref.
 rrst   restore vdig 10k
 
 * ---------------------------------------------------------------- electrodes, at rest
@@ -34,7 +34,9 @@ cen    sign  inn   47n
 * ---------------------------------------------------------------- channel
 .include ../spice/cowbird_channel.spice
 * The common mode is moved with vref, which the feedback network carries to
-* both gates. Four thermal voltages count as the edge of saturation.
+* both gates. Four thermal voltages count as the edge of saturation. Diodes
+* and the lower halves of the split-length devices, which work in triode by
+* design, are left out.
 xch    vdd 0 inp inn vref out restore code0 code1 code2 code3 code4 cowbird_channel
 cload  out   0     10p
 but    ut    0     v = 8.617e-5*(temper + 273.15)

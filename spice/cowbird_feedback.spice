@@ -50,19 +50,26 @@ Xcf    gn out  sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 Xcfm   gp vref sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
 * gp pseudo-resistor
-* Each well sits on its device's outer terminal, so gp is shorted to its own
-* well and reaches vref only through the junctions of mp. The gp and gn
-* elements are alike, so junction leakage moves both gates together.
-Xrp1 gp gp   mp gp   sky130_fd_pr__pfet_01v8 w=0.42 l=1
+* Three zero-biased p+ junctions stand in series between gp and vref. The
+* middle device has its own well on mp1, so gp reaches only an inner node
+* through a junction. The inner well sits next to the gate node because a
+* well two junctions from either end (a fourth device) left the operating
+* point at 0 C unconverged in the loop and element benches at sf. The gp and
+* gn elements are alike, so junction leakage moves both gates together.
+Xrp1 gp   gp   mp1  gp   sky130_fd_pr__pfet_01v8 w=0.42 l=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42                 $ minimum W, L=1 holds the channel under the junction leakage at fs 70 C
-Xrp2 mp vref vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=1
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42                 $ same as Xrp1
+Xrp2 mp1  mp1  mp2  mp1  sky130_fd_pr__pfet_01v8 w=0.42 l=1
++ ad=0.061 as=0.122 pd=0.29 ps=1.42                 $ as Xrp1, drain butted to the mp1 well tap
+Xrp3 mp2  vref vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42                 $ as Xrp1
 
 * gn pseudo-resistor
-Xrn1 gn gn   mn gn   sky130_fd_pr__pfet_01v8 w=0.42 l=1
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42                 $ same as Xrp1
-Xrn2 mn out  out out  sky130_fd_pr__pfet_01v8 w=0.42 l=1
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42                 $ same as Xrp1
+Xrn1 gn   gn   mn1  gn   sky130_fd_pr__pfet_01v8 w=0.42 l=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42                 $ as Xrp1
+Xrn2 mn1  mn1  mn2  mn1  sky130_fd_pr__pfet_01v8 w=0.42 l=1
++ ad=0.061 as=0.122 pd=0.29 ps=1.42                 $ as Xrp2
+Xrn3 mn2  out  out  out  sky130_fd_pr__pfet_01v8 w=0.42 l=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42                 $ as Xrp1
 
 * restore switches
 * Both sit in an isolated p-well on vref, over a deep n-well also on vref.
@@ -84,9 +91,11 @@ Xcl  xr restore vref vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
 * well and deep n-well diodes, estimated areas
 * A 0.42 by 1 um device with a butted tap needs a well of about 0.84 by 2.4 um.
 Xwp1 vss gp   sky130_fd_pr__model__parasitic__diode_pd2nw area=2  perim=6.4  $ well of Xrp1
-Xwp2 vss vref sky130_fd_pr__model__parasitic__diode_pd2nw area=2  perim=6.4  $ well of Xrp2
+Xwp2 vss mp1  sky130_fd_pr__model__parasitic__diode_pd2nw area=2  perim=6.4  $ well of Xrp2
+Xwp3 vss vref sky130_fd_pr__model__parasitic__diode_pd2nw area=2  perim=6.4  $ well of Xrp3
 Xwn1 vss gn   sky130_fd_pr__model__parasitic__diode_pd2nw area=2  perim=6.4  $ well of Xrn1
-Xwn2 vss out  sky130_fd_pr__model__parasitic__diode_pd2nw area=2  perim=6.4  $ well of Xrn2
+Xwn2 vss mn1  sky130_fd_pr__model__parasitic__diode_pd2nw area=2  perim=6.4  $ well of Xrn2
+Xwn3 vss out  sky130_fd_pr__model__parasitic__diode_pd2nw area=2  perim=6.4  $ well of Xrn3
 Xww  vss out  sky130_fd_pr__model__parasitic__diode_pd2nw area=31 perim=45   $ well of Xrw
 Xwc  vss vref sky130_fd_pr__model__parasitic__diode_pd2nw area=2  perim=6.4  $ well of Xcl
 Xdp  vss vref sky130_fd_pr__model__parasitic__diode_ps2dn area=16 perim=16   $ deep n-well of Xsp
@@ -100,8 +109,10 @@ Cbref vref vss 3.4f   $ bottom plate of Xcfm
 Cwgp  gp   vss 8f     $ wire estimate, top-plate straps and route to the OTA
 Cwgn  gn   vss 8f     $ wire estimate, as Cwgp
 Cwout out  vss 15f    $ wire estimate, route to the output stage
-Cwmp  mp   vss 0.5f   $ wire estimate, metal between two wells
-Cwmn  mn   vss 0.5f   $ wire estimate, as Cwmp
+Cwmp1 mp1  vss 0.5f   $ wire estimate, metal between two wells
+Cwmp2 mp2  vss 0.5f   $ wire estimate, as Cwmp1
+Cwmn1 mn1  vss 0.5f   $ wire estimate, as Cwmp1
+Cwmn2 mn2  vss 0.5f   $ wire estimate, as Cwmp1
 Cwxr  xr   vss 0.5f   $ wire estimate
 
 .ends cowbird_feedback

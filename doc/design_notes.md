@@ -21,3 +21,27 @@ Each entry is a design failure met while building the channel: what failed, its 
 **Tail current lost at sf.** A 20/4 unit mirror lost 5% of the tail current between 1.2 and 1.1 V at sf and 0 C. The mirror unit is now 80/8, in deep weak inversion with a longer L, and the headroom bench reads under 2% at sf.
 
 **Phase margin of 62 degrees with 2 pF.** The loop crossed over near 27 kHz with Cc of 2 pF, too close to the output and mirror poles (loop bench, tt). Cc of 4 pF moves the crossover near 16 kHz and gives about 75 degrees.
+
+## 3. Feedback network
+
+**Restore switch on the substrate.** With the switch bodies on the p-substrate, each drain leaked about 71 fA at 70 C, and `gp` and `gn` settled near 0.1 V instead of `vref` (pseudores bench, ff). Both switches now sit in an isolated p-well on `vref` over a deep n-well on `vref`, so their drain junctions are zero-biased.
+
+**gn-side well on vref.** A well on `vref` for the `gn`-side device met the element's 2e12 ohm and 1% figures at 70 C, but it gave `gn` a junction path to `vref` of about 3.5e-12 S. The DC gain from the OTA's offset to the output is then 1 + R x G, and 1 mV of offset railed the output at ff and at tt, 70 C (closed loop with an ideal amplifier, by hand). Each well now sits on its own device's outer terminal, which brings that gain to about 3.5.
+
+**Floating series node.** With `restore` low, the node between the `gn` switch and its 1 Gohm series element followed `out` and would forward-bias its junction beside the `gn` drain. An lvt PMOS clamp, gated by `restore`, holds it on `vref`.
+
+**Short channel.** At L 0.5 um an element carried 84 fA at 0.25 V at fs and 70 C. At L 1 um it carries about 13 fA through the channel, and junction leakage sets the rest.
+
+**gmin and floating gates.** At 0 C ngspice's gmin (1e-15 S) across the well junctions outweighs the real leakage, and both gates sit about 100 mV under `vref` in every AC bench (op checks at ss and sf). A gmin of 1e-18 removed it in the element bench but made the channel's operating point at 0 C converge to wrong states (bias off, output at a rail). A well on `vref` for the `gp` element removed the sag at `gp` alone, but then gmin pulled `gn` only, and the output went to the rail at sf (ac bench). That change was undone. The DC benches (`window`, `headroom`) hold `restore` high, so the switches set the gates at exactly the common mode.
+
+**Lower band edge at 70 C, three attempts.** The `gn` element sets the channel's lower -3 dB edge with the 200 fF Cf, and its resistance at 70 C is that of zero-biased minimum p+ junctions in series (about 6e11 ohm each). The attempts are recorded below (pseudores and ac benches, ff and fs).
+
+| Attempt | Element | r0_gn (Gohm), ff / fs | flow_hz, ff / fs | Outcome |
+|---|---|---|---|---|
+| 1 | two devices, each well on its own outer terminal | 1178 / 1055 | 0.756 / 0.650 | band edge missed |
+| 2 | four devices, inner wells on the middle node | 2440 / 2143 | 0.375 / 0.324 | 0 C operating point unconverged at sf (pseudores, loop), output 14 mV off at ss |
+| 3 | three devices, inner well beside the gate node | 1872 / 1640 | 0.492 / 0.426 | kept; band edge met, 2e12 ohm missed |
+
+Attempt 2 failed because gmin across the inner well's substrate diode pulls that node about 0.2 V low, and with conductances near 1e-15 S the iteration noise at ngspice's current resolution exceeds the convergence tolerance (a reltol of 5e-3 converged it in a scratch copy; no bench was loosened). Six devices (3746 / 3292 Gohm) failed in the same way. Longer devices in attempt 3 (L 1.5 or 2 um) pushed the 70 C sag of a floating gate past 10 mV. The 2e12 ohm and 1% rows of the `gn` element stay pending with the figures of attempt 3.
+
+**Junction shot noise.** `.noise` does not include the shot noise of the junctions at `gp` and `gn`. From the saturation currents at 70 C it was estimated, for the two-device element, at about 4.1 uVrms input-referred for the two inputs, which would put the channel total near 5 uVrms at 70 C. This is an estimate, not a simulation.
