@@ -19,7 +19,7 @@ The plan was reviewed by hand calculation before design work, and again later by
    * - 1
      - nfet_01v8 loads and a 200/2.5 pair leave the pair in triode at ff and the tail under 4 UT at ss, so the first stage has no DC window.
      - serious
-     - lvt loads of W/L 40 (400/5 + 400/5), pair of 2 x 1000/1.5 a side, every PMOS in a stack lvt.
+     - lvt loads of W/L 80 (400/2.5 + 400/2.5), pair of 2 x 1000/1.5 a side, every PMOS in a stack lvt.
      - ``window`` bench, every corner, common mode 0.45 and 0.55 V (rows ``window_tail``, ``window_pair``, ``window_load``, ``window_output``); ``headroom`` row.
    * - 2
      - The slowest lvt PMOS is at sf, the fastest at fs, so ss and ff do not bound the window.
@@ -29,8 +29,8 @@ The plan was reviewed by hand calculation before design work, and again later by
    * - 3
      - nfet_01v8 load flicker puts the noise at 6.6 uVrms at ss.
      - serious
-     - lvt loads of 4000 um2 each.
-     - ``noise`` row: 1.29 to 1.89 uVrms over the five corners.
+     - lvt loads of 2000 um2 each (400/2.5 + 400/2.5).
+     - ``noise`` row: 1.47 to 2.22 uVrms over the five corners.
    * - 4
      - A pseudo-resistor well on ``out`` rectifies the output swing (0.7 to 6.9% THD).
      - serious
@@ -125,7 +125,7 @@ The second review read the plan and the specification after the first cut existe
      - With ``restore`` high, ``gn`` is tied to ``out``, the feedback factor nears 1 and the loop rings.
      - serious
      - The ``gn`` switch has a pfet_01v8 of L 20 um in series, 1.3 Gohm or more at every corner, so Cf still sets the feedback at crossover.
-     - ``loop`` bench prints ``pm_restore_deg``; row ``phase_margin_restore``, 65 to 72 degrees.
+     - ``loop`` bench prints ``pm_restore_deg``; row ``phase_margin_restore``, 77 to 82 degrees.
    * - R2
      - A short restore pulse stores the instantaneous input, so the output can clip for minutes after release.
      - serious

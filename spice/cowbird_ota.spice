@@ -21,13 +21,13 @@ xmn    dn    inn  tail  tail  sky130_fd_pr__pfet_01v8_lvt w=1000 l=1.5 ad=290 as
 xmn2   dn    inn  tail  tail  sky130_fd_pr__pfet_01v8_lvt w=1000 l=1.5 ad=290 as=290 pd=2000.6 ps=2000.6
 
 * ---------------------------------------------------------------- split-length loads
-* W/L 40 keeps the gate-source voltage near 0.33 V at fs and 70 C, so the pair
-* keeps 4 UT of source-drain voltage at 0.45 V common mode; 4000 um2 a load
-* for flicker, because nfet flicker dominates the noise budget
-xmdt   dn    dn   dsplit vss  sky130_fd_pr__nfet_01v8_lvt w=400 l=5 ad=116 as=116 pd=800.6 ps=800.6
-xmdb   dsplit dn  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=400 l=5 ad=116 as=116 pd=800.6 ps=800.6
-xmot   o1    dn   split vss   sky130_fd_pr__nfet_01v8_lvt w=400 l=5 ad=116 as=116 pd=800.6 ps=800.6
-xmob   split dn   vss   vss   sky130_fd_pr__nfet_01v8_lvt w=400 l=5 ad=116 as=116 pd=800.6 ps=800.6
+* W/L 80 lowers the gate-source voltage at fs and 70 C until the pair keeps
+* 4 UT and about 20 mV of source-drain voltage at 0.45 V common mode; 2000 um2
+* a load for flicker, because nfet flicker leads the noise budget
+xmdt   dn    dn   dsplit vss  sky130_fd_pr__nfet_01v8_lvt w=400 l=2.5 ad=116 as=116 pd=800.6 ps=800.6
+xmdb   dsplit dn  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=400 l=2.5 ad=116 as=116 pd=800.6 ps=800.6
+xmot   o1    dn   split vss   sky130_fd_pr__nfet_01v8_lvt w=400 l=2.5 ad=116 as=116 pd=800.6 ps=800.6
+xmob   split dn   vss   vss   sky130_fd_pr__nfet_01v8_lvt w=400 l=2.5 ad=116 as=116 pd=800.6 ps=800.6
 
 * ---------------------------------------------------------------- compensation
 * Cc returns to the low-impedance split node, not to o1 (indirect compensation);

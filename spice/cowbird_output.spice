@@ -8,8 +8,8 @@
 * ---------------------------------------------------------------- driver
 * the first-stage load split 1.2 times wider for 1.5 against 1.25 uA, so `in`
 * rests at the diode voltage at every corner and both pair halves keep their margin
-xmdt   out   in   dsplit vss  sky130_fd_pr__nfet_01v8_lvt w=480 l=5 ad=139 as=139 pd=960.6 ps=960.6
-xmdb   dsplit in  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=480 l=5 ad=139 as=139 pd=960.6 ps=960.6
+xmdt   out   in   dsplit vss  sky130_fd_pr__nfet_01v8_lvt w=480 l=2.5 ad=139 as=139 pd=960.6 ps=960.6
+xmdb   dsplit in  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=480 l=2.5 ad=139 as=139 pd=960.6 ps=960.6
 
 * ---------------------------------------------------------------- current source
 * three 80/8 units of the OTA's pbias mirror, 1.5 uA; long L for second-stage gain

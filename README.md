@@ -36,21 +36,21 @@ The figures below come from `signoff run signoff/cowbird.toml` (schematic netlis
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| Gain at 10 Hz | 39.5 to 40.5 dB | 39.84 dB | fs | met |
-| Input-referred noise, 0.5 to 250 Hz | at most 6 uVrms | 2.05 uVrms | ff | met |
-| Upper -3 dB frequency | at least 250 Hz | 15.6 kHz | fs | met |
+| Gain at 10 Hz | 39.5 to 40.5 dB | 39.79 dB | fs | met |
+| Input-referred noise, 0.5 to 250 Hz | at most 6 uVrms | 2.22 uVrms | ff | met |
+| Upper -3 dB frequency | at least 250 Hz | 13.8 kHz | fs | met |
 | Lower -3 dB frequency | at most 0.5 Hz | 0.49 Hz | ff | met |
-| Loop phase margin | at least 55 deg | 70.2 deg | sf | met |
-| Loop phase margin, restore high | at least 55 deg | 65.2 deg | ff | met |
+| Loop phase margin | at least 55 deg | 80.6 deg | sf | met |
+| Loop phase margin, restore high | at least 55 deg | 77.0 deg | ff | met |
 | Bias current after a 0 V supply ramp | 0.5 to 2.0 uA | 0.82 uA | ss | met |
-| CMRR at 50 Hz, 30 mismatch samples | at least 50 dB | 84.5 dB | tt | met |
+| CMRR at 50 Hz, 30 mismatch samples | at least 50 dB | 83.7 dB | tt | met |
 | Bias current after trim, 1.1 to 1.3 V | 0.95 to 1.05 uA | 0.986 uA | ss | met |
 | Supply current | at most 14 uA | 7.02 uA | tt | met |
 | Tail current lost, 100 mV supply step | at most 2% | 1.32% | sf | met |
-| THD at 0.5 Vpp out | at most 1% | 0.019% | tt | met |
-| Transient gain at 0.5 Vpp out | 39.5 to 40.5 dB | 39.79 dB | fs | met |
-| Noise, stretch | at most 4 uVrms | 2.05 uVrms | ff | met |
-| PSRR at 50 Hz, stretch | at least 60 dB | 90.0 dB | sf | met |
+| THD at 0.5 Vpp out | at most 1% | 0.040% | tt | met |
+| Transient gain at 0.5 Vpp out | 39.5 to 40.5 dB | 39.75 dB | fs | met |
+| Noise, stretch | at most 4 uVrms | 2.22 uVrms | ff | met |
+| PSRR at 50 Hz, stretch | at least 60 dB | 89.8 dB | sf | met |
 | Pseudo-resistor (gn) at 0 V, 70 C | at least 2e12 ohm | 1.64e12 ohm | fs | not met |
 | Pseudo-resistor (gn) current at 0.25 V, 70 C | at most 1% of Cf's | 2.75% | fs | not met |
 

@@ -14,13 +14,13 @@ Each entry is a design failure met while building the channel: what failed, its 
 
 ## 2. OTA and output stage
 
-**First-stage gain of 31 dB.** The first sizing used a 600/1 input pair. Its output resistance (VA near 1 V) set the first-stage gain to 31 dB at tt and 21 dB at fs, so the open-loop gain was 71 dB, under the 80 dB that the gain error allows. L went to 1.5 um (and the pair W to 2 x 1000 um a side), the output stage driver went from 48/1 to the loads' own split 5+5 um length, and its current source to L 8 um. The open-loop gain is now near 80 dB at tt.
+**First-stage gain of 31 dB.** The first sizing used a 600/1 input pair. Its output resistance (an Early voltage near 1 V) set the first-stage gain to 31 dB at tt and 21 dB at fs, so the open-loop gain was 71 dB (open-loop deck with an ideal 1 uA bias, by hand). The pair L went to 1.5 um, the output-stage driver from 48/1 to a split device like the loads, and its current source to L 8 um. The open-loop gain is now 78 dB at tt and 74 dB at fs, still under the 80 dB that the plan's gain-error budget assumed. The closed-loop gain holds at 39.84 dB at tt and 39.79 dB at fs (ac bench), inside the specification's 0.5 dB.
 
-**No DC window at the corner crossings.** The lvt PMOS source-gate voltage at 1.25 uA moves 0.42 V between sf at 0 C and fs at 70 C, whatever the pair's length. With 40/10 loads (the size first planned) the loads' gate-source voltage at fs and 70 C was 0.47 V, which left the pair 0.06 V of source-drain voltage at 0.45 V common mode. Loads of W/L 40 (400/5 + 400/5) bring it to about 0.33 V, and the wider pair takes 24 mV off its source-gate voltage at sf. The window bench still shows less than 20 mV of margin at both ends (tail at sf and 0.55 V, pair at fs and 0.45 V), which is listed as pending.
+**No DC window at the corner crossings.** The lvt PMOS source-gate voltage at 1.25 uA moves 0.42 V between sf at 0 C and fs at 70 C, whatever the pair's length. With 40/10 loads (the size first planned) the loads' gate-source voltage at fs and 70 C was 0.47 V, which left the pair 0.06 V of source-drain voltage at 0.45 V common mode. The loads went to 400/2.5 + 400/2.5 (W/L 80) and the pair to 2 x 1000/1.5 a side. The window bench now shows 14 mV over 4 UT for the tail at sf and 0.55 V, and 19 mV for the pair at fs and 0.45 V. That is thin, and it is the most that this architecture's 1.1 V window leaves without a larger pair capacitance.
 
-**Tail current lost at sf.** A 20/4 unit mirror lost 5% of the tail current between 1.2 and 1.1 V at sf and 0 C. The mirror unit is now 80/8, in deep weak inversion with a longer L, and the headroom bench reads under 2% at sf.
+**Tail current lost at sf.** A 20/4 unit mirror lost 5% of the tail current between 1.2 and 1.1 V at sf and 0 C. The mirror unit is now 80/8, in deep weak inversion with a longer L, and the headroom bench reads 1.32% at sf.
 
-**Phase margin of 62 degrees with 2 pF.** The loop crossed over near 27 kHz with Cc of 2 pF, too close to the output and mirror poles (loop bench, tt). Cc of 4 pF moves the crossover near 16 kHz and gives about 75 degrees.
+**Phase margin of 62 degrees with 2 pF.** The loop crossed over near 27 kHz with Cc of 2 pF, too close to the output and mirror poles (loop bench, tt, with an ideal bias and a resistor stand-in for the pseudo-resistors). Cc of 4 pF moves the crossover to 12 to 18 kHz, and the loop bench gives 80 to 84 degrees over the five corners.
 
 ## 3. Feedback network
 
