@@ -26,7 +26,7 @@ Each entry is a design failure met while building the channel: what failed, its 
 
 **Restore switch on the substrate.** With the switch bodies on the p-substrate, each drain leaked about 71 fA at 70 C, and `gp` and `gn` settled near 0.1 V instead of `vref` (pseudores bench, ff). Both switches now sit in an isolated p-well on `vref` over a deep n-well on `vref`, so their drain junctions are zero-biased.
 
-**gn-side well on vref.** A well on `vref` for the `gn`-side device met the element's 2e12 ohm and 1% figures at 70 C, but it gave `gn` a junction path to `vref` of about 3.5e-12 S. The DC gain from the OTA's offset to the output is then 1 + R x G, and 1 mV of offset railed the output at ff and at tt, 70 C (closed loop with an ideal amplifier, by hand). Each well now sits on its own device's outer terminal, which brings that gain to about 3.5.
+**gn-side well on vref.** A well on `vref` for the `gn`-side device met the element's 2e12 ohm and 1% figures at 70 C, but it gave `gn` a junction path to `vref` of about 3.5e-12 S. The DC gain from the OTA's offset to the output is then 1 + R x G, and 1 mV of offset railed the output at ff and at tt, 70 C (closed loop with an ideal amplifier, by hand). Each outer well now sits on its own device's outer terminal, which brought that gain to about 3.5 with two devices an element (simulated) and about 4.5 with three (hand estimate, not simulated).
 
 **Floating series node.** With `restore` low, the node between the `gn` switch and its 1 Gohm series element followed `out` and would forward-bias its junction beside the `gn` drain. An lvt PMOS clamp, gated by `restore`, holds it on `vref`.
 
