@@ -12,13 +12,16 @@ vdig   vdig  0     {vdig}
 vref   vrefs 0     0.5
 rref   vrefs vref  1k
 
-* ---------------------------------------------------------------- code 16, restore low
+* ---------------------------------------------------------------- code 16, normal state
 rc0    code0 0     10k
 rc1    code1 0     10k
 rc2    code2 0     10k
 rc3    code3 0     10k
 rc4    code4 vdig  10k
-rrst   restore 0   10k
+rrgp   restore_gp 0 10k
+rrgn   restore_gn 0 10k
+rsgp   settle_gp  0 10k
+rsgn   settle_gn  0 10k
 
 * ---------------------------------------------------------------- electrodes
 * 300 mV of electrode offset on inp; half the drive on each lead
@@ -31,7 +34,8 @@ cen    sign  inn   47n
 
 * ---------------------------------------------------------------- channel
 .include ../spice/cowbird_channel.spice
-xch    vdd 0 inp inn vref out restore code0 code1 code2 code3 code4 cowbird_channel
+xch    vdd 0 inp inn vref out restore_gp restore_gn settle_gp settle_gn
++      code0 code1 code2 code3 code4 cowbird_channel
 cload  out   0     10p
 
 .control

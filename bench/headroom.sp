@@ -13,20 +13,21 @@ vdd    vdd   0     {vdd}
 vdda   vdda  0     {vdd+0.1}
 vdota  vdda  vota  0
 vdout  vdda  vout  0
+vdfb   vdda  vfb   0
 vdig   vdig  0     {vdig}
 vref   vrefs 0     0.5
 rref   vrefs vref  1k
 
-* ---------------------------------------------------------------- code 16, restore high
+* ---------------------------------------------------------------- code 16, normal state
 rc0    code0 0     10k
 rc1    code1 0     10k
 rc2    code2 0     10k
 rc3    code3 0     10k
 rc4    code4 vdig  10k
-* Restore is held high in this DC bench, so the switches rather than the
-* simulator's gmin set the gates. At 0 C gmin across the pseudo-resistors'
-* well junctions pulls floating gates about 100 mV under vref.
-rrst   restore vdig 10k
+rrgp   restore_gp 0 10k
+rrgn   restore_gn 0 10k
+rsgp   settle_gp  0 10k
+rsgn   settle_gn  0 10k
 
 * ---------------------------------------------------------------- electrodes, at rest
 vsigp  sigp  0     0.3
@@ -40,8 +41,9 @@ cen    sign  inn   47n
 xbias  vdd 0 code0 code1 code2 code3 code4 ibiasb  cowbird_bias
 vib    ibias ibiasb 0
 xota   vota 0 gp gn o1 out ibias pbias             cowbird_ota
-xout   vout 0 o1 out pbias                         cowbird_output
-xfb    inp inn gp gn out vref restore 0            cowbird_feedback
+xout   vout 0 o1 out pbias restore_gn              cowbird_output
+xfb    inp inn gp gn out vref restore_gp restore_gn settle_gp settle_gn vfb pbias 0
++      cowbird_feedback
 cload  out   0     10p
 
 .control

@@ -12,14 +12,17 @@ vdig   vdig  0     {vdig}
 vref   vrefs 0     0.5
 rref   vrefs vref  1k
 
-* ---------------------------------------------------------------- code 16, restore low
+* ---------------------------------------------------------------- code 16, normal state
 rc0    code0 0     10k
 rc1    code1 0     10k
 rc2    code2 0     10k
 rc3    code3 0     10k
 rc4    code4 vdig  10k
-vrst   rstd  0     0
-rrst   rstd  restore 10k
+rrgp   restore_gp 0 10k
+rrgn   restore_gn 0 10k
+rsgp   settle_gp  0 10k
+vsgn   sgnd  0     0
+rsgn   sgnd  settle_gn 10k
 
 * ---------------------------------------------------------------- electrodes
 vsigp  sigp  0     0.3
@@ -35,8 +38,9 @@ cen    sign  inn   47n
 xbias  vdd 0 code0 code1 code2 code3 code4 ibiasb  cowbird_bias
 vib    ibias ibiasb 0
 xota   vdd 0 gp gn o1 out ibias pbias              cowbird_ota
-xout   vdd 0 o1 out pbias                          cowbird_output
-xfb    inp inn gp gn fbo vref restore 0            cowbird_feedback
+xout   vdd 0 o1 out pbias restore_gn               cowbird_output
+xfb    inp inn gp gn fbo vref restore_gp restore_gn settle_gp settle_gn vdd pbias 0
++      cowbird_feedback
 cload  out   0     10p
 vinj   fbo   out   dc 0 ac 1
 iinj   0     fbo   dc 0 ac 0
@@ -47,7 +51,7 @@ op
 let ibias_op = 1e6*i(vib)
 echo "op check: ibias uA $&ibias_op gn-gp $&v(gn) $&v(gp) out vref $&v(out) $&v(vref)"
 
-* voltage, then current injection, restore low
+* voltage, then current injection, normal state
 ac dec 20 1 100meg
 let tv = -v(out)/v(fbo)
 alter vinj ac = 0
@@ -62,11 +66,11 @@ meas ac phase_fc find tph at=fc_hz
 let pm = 180 + phase_fc
 echo "pm_deg = $&pm"
 
-* the same with restore held high
+* the same in output settle
 let vhigh = op1.vdig
-alter vrst dc = $&vhigh
+alter vsgn dc = $&vhigh
 op
-echo "op check: restore $&v(restore) gn-gp $&v(gn) $&v(gp) out vref $&v(out) $&v(vref)"
+echo "op check: settle_gn $&v(settle_gn) gn-gp $&v(gn) $&v(gp) out vref $&v(out) $&v(vref)"
 alter vinj ac = 1
 alter iinj ac = 0
 ac dec 20 1 100meg
@@ -78,10 +82,10 @@ let ti = i(vinj)/(1 - i(vinj))
 let loopgain = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
 let tdb = db(loopgain)
 let tph = 180/pi*cph(loopgain)
-meas ac fc_restore_hz when tdb=0 fall=1
-meas ac phase_restore_fc find tph at=fc_restore_hz
-let pmr = 180 + phase_restore_fc
-echo "pm_restore_deg = $&pmr"
+meas ac fc_settle_hz when tdb=0 fall=1
+meas ac phase_settle_fc find tph at=fc_settle_hz
+let pmr = 180 + phase_settle_fc
+echo "pm_settle_deg = $&pmr"
 .endc
 
 .end

@@ -12,16 +12,16 @@ vdig   vdig  0     {vdig}
 vref   vrefs 0     0.45
 rref   vrefs vref  1k
 
-* ---------------------------------------------------------------- code 16, restore high
+* ---------------------------------------------------------------- code 16, normal state
 rc0    code0 0     10k
 rc1    code1 0     10k
 rc2    code2 0     10k
 rc3    code3 0     10k
 rc4    code4 vdig  10k
-* Restore is held high in this DC bench, so the switches rather than the
-* simulator's gmin set the gates. At 0 C gmin across the pseudo-resistors'
-* well junctions pulls floating gates about 100 mV under vref.
-rrst   restore vdig 10k
+rrgp   restore_gp 0 10k
+rrgn   restore_gn 0 10k
+rsgp   settle_gp  0 10k
+rsgn   settle_gn  0 10k
 
 * ---------------------------------------------------------------- electrodes, at rest
 vsigp  sigp  0     0.3
@@ -37,7 +37,8 @@ cen    sign  inn   47n
 * both gates. Four thermal voltages count as the edge of saturation. Diodes
 * and the lower halves of the split-length devices, which work in triode by
 * design, are left out.
-xch    vdd 0 inp inn vref out restore code0 code1 code2 code3 code4 cowbird_channel
+xch    vdd 0 inp inn vref out restore_gp restore_gn settle_gp settle_gn
++      code0 code1 code2 code3 code4 cowbird_channel
 cload  out   0     10p
 but    ut    0     v = 8.617e-5*(temper + 273.15)
 

@@ -3,12 +3,14 @@
 * ECG input channel top level
 * ------------------------------------------------------------------------
 
-.subckt cowbird_channel vdd vss inp inn vref out restore code0 code1 code2 code3 code4
+.subckt cowbird_channel vdd vss inp inn vref out restore_gp restore_gn settle_gp settle_gn
++ code0 code1 code2 code3 code4
 
 xbias  vdd vss code0 code1 code2 code3 code4 ibias  cowbird_bias
 xota   vdd vss gp gn o1 out ibias pbias            cowbird_ota
-xout   vdd vss o1 out pbias                        cowbird_output
-xfb    inp inn gp gn out vref restore vss          cowbird_feedback
+xout   vdd vss o1 out pbias restore_gn             cowbird_output
+xfb    inp inn gp gn out vref restore_gp restore_gn settle_gp settle_gn vdd pbias vss
++      cowbird_feedback
 
 * ---------------------------------------------------------------- wire estimates
 cwgp   gp    vss 15f

@@ -1,6 +1,6 @@
 * ------------------------------------------------------------------------
 * cowbird_feedback.spice
-* Capacitive feedback network with pseudo-resistors
+* Capacitive feedback, pseudo-resistors, restore and settle paths
 * ------------------------------------------------------------------------
 
 * ---------------------------------------------------------------- unit row
@@ -19,100 +19,208 @@ X8 top bottom sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 X9 top bottom sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 .ends cowbird_feedback_row
 
+* ---------------------------------------------------------------- switch gate
+* Turns the gate's one switch on in restore or in settle. Each pfet passes
+* the control pin that is high, so the gate swings to the full vdig level
+* with no supply of its own. The wells sit on the output, so neither pin
+* sees a forward junction whichever of the two is high.
+.subckt cowbird_feedback_or restore settle gate vdd vss
+xpassr  gate  settle  restore gate  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
++ ad=0.122 as=0.122 pd=1.42 ps=1.42                 $ minimum, drives one minimum gate
+xpasss  gate  restore settle  gate  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+xhold   gate  vdd     vss     vss   sky130_fd_pr__nfet_01v8 w=0.55 l=20
++ ad=0.16 as=0.16 pd=1.68 ps=1.68                   $ weak pull-down, under 1 uA from a pin; the 0.42/20 bin fails at ss
+xwell   vss   gate    sky130_fd_pr__model__parasitic__diode_pd2nw area=2 perim=6
+.ends cowbird_feedback_or
+
+* ---------------------------------------------------------------- pseudo-resistor
+* Three diode-connected pfets in series, alike at both gates. The
+* gate-side device sits in a well on vref, so every junction that touches
+* a gate returns to vref and no junction or simulator gmin pulls the gate
+* toward the substrate. The inner well sits on its own node and the outer
+* one on the outer terminal, so no junction from the gate reaches a node
+* that swings.
+.subckt cowbird_feedback_pr gate outer vref vss
+xin   gate  gate  m1    vref  sky130_fd_pr__pfet_01v8 w=0.42 l=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42                 $ minimum W, L=1 holds the channel under the junction leakage at 70 C
+xmid  m1    m1    m2    m1    sky130_fd_pr__pfet_01v8 w=0.42 l=1
++ ad=0.061 as=0.122 pd=0.29 ps=1.42                 $ drain butted to its well tap
+xout  m2    outer outer outer sky130_fd_pr__pfet_01v8 w=0.42 l=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+xwmid vss   m1    sky130_fd_pr__model__parasitic__diode_pd2nw area=2 perim=6.4   $ well of xmid
+xwout vss   outer sky130_fd_pr__model__parasitic__diode_pd2nw area=2 perim=6.4   $ well of xout
+cwm1  m1    vss   0.5f
+cwm2  m2    vss   0.5f
+.ends cowbird_feedback_pr
+
+* ---------------------------------------------------------------- unit stacks
+* sixteen 0.55/20 nfet units in series on one gate and one well
+.subckt cowbird_feedback_stack16 d s g b
+xu1   d    g n1   b sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xu2   n1   g n2   b sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xu3   n2   g n3   b sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xu4   n3   g n4   b sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xu5   n4   g n5   b sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xu6   n5   g n6   b sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xu7   n6   g n7   b sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xu8   n7   g n8   b sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xu9   n8   g n9   b sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xu10  n9   g n10  b sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xu11  n10  g n11  b sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xu12  n11  g n12  b sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xu13  n12  g n13  b sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xu14  n13  g n14  b sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xu15  n14  g n15  b sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xu16  n15  g s    b sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+.ends cowbird_feedback_stack16
+
+* eight 0.55/20 nfet units in series on one gate and one well
+.subckt cowbird_feedback_stack8 d s g b
+xu1   d    g n1   b sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xu2   n1   g n2   b sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xu3   n2   g n3   b sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xu4   n3   g n4   b sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xu5   n4   g n5   b sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xu6   n5   g n6   b sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xu7   n6   g n7   b sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xu8   n7   g s    b sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+.ends cowbird_feedback_stack8
+
 * ---------------------------------------------------------------- network
-.subckt cowbird_feedback inp inn gp gn out vref restore vss
+.subckt cowbird_feedback inp inn gp gn out vref restore_gp restore_gn settle_gp settle_gn
++ vdd pbias vss
 
 * input capacitors, bottom plates on the electrodes
-Xcinp0 gp inp cowbird_feedback_row
-Xcinp1 gp inp cowbird_feedback_row
-Xcinp2 gp inp cowbird_feedback_row
-Xcinp3 gp inp cowbird_feedback_row
-Xcinp4 gp inp cowbird_feedback_row
-Xcinp5 gp inp cowbird_feedback_row
-Xcinp6 gp inp cowbird_feedback_row
-Xcinp7 gp inp cowbird_feedback_row
-Xcinp8 gp inp cowbird_feedback_row
-Xcinp9 gp inp cowbird_feedback_row
+xcinp0 gp inp cowbird_feedback_row
+xcinp1 gp inp cowbird_feedback_row
+xcinp2 gp inp cowbird_feedback_row
+xcinp3 gp inp cowbird_feedback_row
+xcinp4 gp inp cowbird_feedback_row
+xcinp5 gp inp cowbird_feedback_row
+xcinp6 gp inp cowbird_feedback_row
+xcinp7 gp inp cowbird_feedback_row
+xcinp8 gp inp cowbird_feedback_row
+xcinp9 gp inp cowbird_feedback_row
 
-Xcinn0 gn inn cowbird_feedback_row
-Xcinn1 gn inn cowbird_feedback_row
-Xcinn2 gn inn cowbird_feedback_row
-Xcinn3 gn inn cowbird_feedback_row
-Xcinn4 gn inn cowbird_feedback_row
-Xcinn5 gn inn cowbird_feedback_row
-Xcinn6 gn inn cowbird_feedback_row
-Xcinn7 gn inn cowbird_feedback_row
-Xcinn8 gn inn cowbird_feedback_row
-Xcinn9 gn inn cowbird_feedback_row
+xcinn0 gn inn cowbird_feedback_row
+xcinn1 gn inn cowbird_feedback_row
+xcinn2 gn inn cowbird_feedback_row
+xcinn3 gn inn cowbird_feedback_row
+xcinn4 gn inn cowbird_feedback_row
+xcinn5 gn inn cowbird_feedback_row
+xcinn6 gn inn cowbird_feedback_row
+xcinn7 gn inn cowbird_feedback_row
+xcinn8 gn inn cowbird_feedback_row
+xcinn9 gn inn cowbird_feedback_row
 
 * feedback unit and its match on the gp side
-Xcf    gn out  sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-Xcfm   gp vref sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcf    gn out  sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcfm   gp vref sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
-* gp pseudo-resistor
-* Three zero-biased p+ junctions stand in series between gp and vref. The
-* middle device has its own well on mp1, so gp reaches only an inner node
-* through a junction. The inner well sits next to the gate node because a
-* well two junctions from either end (a fourth device) left the operating
-* point at 0 C unconverged in the loop and element benches at sf. The gp and
-* gn elements are alike, so junction leakage moves both gates together.
-Xrp1 gp   gp   mp1  gp   sky130_fd_pr__pfet_01v8 w=0.42 l=1
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42                 $ minimum W, L=1 holds the channel under the junction leakage at fs 70 C
-Xrp2 mp1  mp1  mp2  mp1  sky130_fd_pr__pfet_01v8 w=0.42 l=1
-+ ad=0.061 as=0.122 pd=0.29 ps=1.42                 $ as Xrp1, drain butted to the mp1 well tap
-Xrp3 mp2  vref vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=1
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42                 $ as Xrp1
+* ---------------------------------------------------------------- pseudo-resistors
+xprp   gp vref vref vss cowbird_feedback_pr
+xprn   gn out  vref vss cowbird_feedback_pr
 
-* gn pseudo-resistor
-Xrn1 gn   gn   mn1  gn   sky130_fd_pr__pfet_01v8 w=0.42 l=1
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42                 $ as Xrp1
-Xrn2 mn1  mn1  mn2  mn1  sky130_fd_pr__pfet_01v8 w=0.42 l=1
-+ ad=0.061 as=0.122 pd=0.29 ps=1.42                 $ as Xrp2
-Xrn3 mn2  out  out  out  sky130_fd_pr__pfet_01v8 w=0.42 l=1
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42                 $ as Xrp1
+* ---------------------------------------------------------------- hold elements
+* Below about 27 C no zero-biased channel or junction holds a gate, so each
+* gate also has a bias-tracking element beside its pseudo-resistor. It is
+* two 16-unit nfet stacks, the gate-side one set from vref in a p-well on
+* vref, the outer one set from the outer terminal in a p-well there. Each
+* stack carries at most 16 fA when its own reference is the source, so the
+* output swing cannot drive the element further, and near 0 V it is about
+* 3 Tohm at every corner.
+xhpa   gp  hp   hvr  vref cowbird_feedback_stack16
+xhpb   hp  vref hvr  vref cowbird_feedback_stack16
+xhna   gn  hn   hvr  vref cowbird_feedback_stack16
+xhnb   hn  out  hor  out  cowbird_feedback_stack16
 
-* restore switches
-* Both sit in an isolated p-well on vref, over a deep n-well also on vref.
-* On the p-substrate each drain leaks about 70 fA at 70 C, and gp and gn
-* then settle near 0.1 V instead of vref.
-Xsp  gp restore vref vref sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42                 $ minimum, charge lands on Cf
-Xsn  gn restore xr   vref sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42                 $ matches Xsp
+* ---------------------------------------------------------------- gate switches
+* One minimum n+ diffusion touches each gate. The switches sit in an
+* isolated p-well on vref over a deep n-well on vref, so that diffusion is
+* zero-biased. Restore closes the switch and the bypass; settle closes the
+* switch through the settle element.
+xswp   gp  sgp  ap   vref sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.122 as=0.122 pd=1.42 ps=1.42                 $ minimum, about 0.3 fC onto 25 pF at turn-off
+xswn   gn  sgn  an   vref sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.122 as=0.122 pd=1.42 ps=1.42                 $ matches xswp; its charge reaches out through Cf
+xorp   restore_gp settle_gp sgp vdd vss cowbird_feedback_or
+xorn   restore_gn settle_gn sgn vdd vss cowbird_feedback_or
 
-* weak series element of the gn switch
-Xrw  xr vss  out  out  sky130_fd_pr__pfet_01v8 w=0.42 l=20
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42                 $ gate at 0 V, 1.3 GOhm at fs 70 C
-* Hold xr on vref while restore is low. Otherwise xr follows out through Xrw
-* and forward-biases its junction in the p-well, right beside the gn drain.
-Xcl  xr restore vref vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42                 $ lvt so 0.5 V of gate drive conducts
+xbyp   ap  restore_gp vref vref sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.122 as=0.122 pd=1.42 ps=1.42                 $ bypass of the gp settle element
+xbyn   an  restore_gn vref vref sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.122 as=0.122 pd=1.42 ps=1.42                 $ bypass of the gn settle element
+* Holds an on vref outside output settle, so the open gn switch never has
+* the output swing across it. It only has to beat the settle element's fA.
+xclan  an  settle_gn vref vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* well and deep n-well diodes, estimated areas
-* A 0.42 by 1 um device with a butted tap needs a well of about 0.84 by 2.4 um.
-Xwp1 vss gp   sky130_fd_pr__model__parasitic__diode_pd2nw area=2  perim=6.4  $ well of Xrp1
-Xwp2 vss mp1  sky130_fd_pr__model__parasitic__diode_pd2nw area=2  perim=6.4  $ well of Xrp2
-Xwp3 vss vref sky130_fd_pr__model__parasitic__diode_pd2nw area=2  perim=6.4  $ well of Xrp3
-Xwn1 vss gn   sky130_fd_pr__model__parasitic__diode_pd2nw area=2  perim=6.4  $ well of Xrn1
-Xwn2 vss mn1  sky130_fd_pr__model__parasitic__diode_pd2nw area=2  perim=6.4  $ well of Xrn2
-Xwn3 vss out  sky130_fd_pr__model__parasitic__diode_pd2nw area=2  perim=6.4  $ well of Xrn3
-Xww  vss out  sky130_fd_pr__model__parasitic__diode_pd2nw area=31 perim=45   $ well of Xrw
-Xwc  vss vref sky130_fd_pr__model__parasitic__diode_pd2nw area=2  perim=6.4  $ well of Xcl
-Xdp  vss vref sky130_fd_pr__model__parasitic__diode_ps2dn area=16 perim=16   $ deep n-well of Xsp
-Xdn  vss vref sky130_fd_pr__model__parasitic__diode_ps2dn area=16 perim=16   $ deep n-well of Xsn
+* output held on vref, driver off (the output stage's own pin)
+xswo   out restore_gn vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                   $ sinks the 1.5 uA output source into vref
 
-* bottom plate and wire estimates
-Cbinp inp  vss 200f   $ bottom plates of 100 units, 120 um square of metal3
-Cbinn inn  vss 200f   $ as Cbinp
-Cbout out  vss 3.4f   $ bottom plate of Xcf
-Cbref vref vss 3.4f   $ bottom plate of Xcfm
-Cwgp  gp   vss 8f     $ wire estimate, top-plate straps and route to the OTA
-Cwgn  gn   vss 8f     $ wire estimate, as Cwgp
-Cwout out  vss 15f    $ wire estimate, route to the output stage
-Cwmp1 mp1  vss 0.5f   $ wire estimate, metal between two wells
-Cwmp2 mp2  vss 0.5f   $ wire estimate, as Cwmp1
-Cwmn1 mn1  vss 0.5f   $ wire estimate, as Cwmp1
-Cwmn2 mn2  vss 0.5f   $ wire estimate, as Cwmp1
-Cwxr  xr   vss 0.5f   $ wire estimate
+* ---------------------------------------------------------------- gp settle element
+* An nfet and a pfet unit in parallel, each set from vref. Their sum is
+* near 2 I sinh(v / UT), odd in v, so the mains common mode on gp averages
+* out and gp settles on vref. About 17 Gohm near 0 V.
+xsgn   ap   gsn  vref vref sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xsgq   ap   gsq  vref vref sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 
+
+* ---------------------------------------------------------------- gn settle element
+* Two 8-unit stacks across Cf, set like the hold element; at most 31 fA
+* either way and about 1.7 Tohm near 0 V.
+xsxa   an   mx   hvr  vref cowbird_feedback_stack8
+xsxb   mx   out  hor  out  cowbird_feedback_stack8
+
+* ---------------------------------------------------------------- bias
+* Every current is a copy of the bias through the OTA's pbias, so each
+* element's resistance, near UT / I, follows the trimmed poly resistor and
+* not the temperature. All units are 0.55/20 in weak inversion.
+xsrc1  src1 pbias vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xsrc2  src2 pbias src1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xsrc3  src3 pbias src2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xsrc4  nb   pbias src3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68  $ about 0.26 nA
+xbase  nb   nb   vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 m=52        $ 5 pA a unit
+
+* sinks
+xkvr   pvr  nb   vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xkor   por  nb   vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xksn   psn  nb   vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 m=3
+xksq   gsq  nb   vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 m=3
+
+* pfet mirrors into the nfet replicas
+xdvr   pvr  pvr  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xmvr   hvr  pvr  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xdor   por  por  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xmor   hor  por  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xdsn   psn  psn  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xmsn   gsn  psn  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+
+* replicas, 0.25 pA a unit for the stacks and 0.75 pA for the gp element
+xrvr   hvr  hvr  vref vref sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 m=40
+xror   hor  hor  out  out  sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 m=40   $ p-well on out
+xrsn   gsn  gsn  vref vref sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 m=20
+xrsq   gsq  gsq  vref vref sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 m=20
+
+* ---------------------------------------------------------------- well diodes
+* estimated areas
+xwvr   vss vref sky130_fd_pr__model__parasitic__diode_pd2nw area=40 perim=40    $ n-wells on vref
+xdvr   vss vref sky130_fd_pr__model__parasitic__diode_ps2dn area=900 perim=150  $ deep n-well under the p-well on vref
+xdpo   vss out  sky130_fd_pr__model__parasitic__diode_ps2dn area=600 perim=110  $ deep n-well under the p-well on out, tied to out
+xwvd   vss vdd  sky130_fd_pr__model__parasitic__diode_pd2nw area=60 perim=60    $ n-well of the pfet mirrors
+
+* ---------------------------------------------------------------- parasitic estimates
+cbinp  inp  vss 200f   $ bottom plates of 100 units, 120 um square of metal3
+cbinn  inn  vss 200f   $ as cbinp
+cbout  out  vss 3.4f   $ bottom plate of xcf
+cbref  vref vss 3.4f   $ bottom plate of xcfm
+cwgp   gp   vss 8f     $ top-plate straps and route to the OTA
+cwgn   gn   vss 8f     $ as cwgp
+cwout  out  vss 15f    $ route to the output stage
+cwap   ap   vss 1f
+cwan   an   vss 1f
+cwsgp  sgp  vss 2f
+cwsgn  sgn  vss 2f
 
 .ends cowbird_feedback

@@ -3,7 +3,7 @@
 * Class-A output stage into 10 pF
 * ------------------------------------------------------------------------
 
-.subckt cowbird_output vdd vss in out pbias
+.subckt cowbird_output vdd vss in out pbias off
 
 * ---------------------------------------------------------------- driver
 * the first-stage load split 1.2 times wider for 1.5 against 1.25 uA, so `in`
@@ -14,6 +14,11 @@ xmdb   dsplit in  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=480 l=2.5 ad=139 as=
 * ---------------------------------------------------------------- current source
 * three 80/8 units of the OTA's pbias mirror, 1.5 uA; long L for second-stage gain
 xmsrc  out   pbias vdd  vdd   sky130_fd_pr__pfet_01v8_lvt w=240 l=8 ad=69.6 as=69.6 pd=480.6 ps=480.6
+
+* ---------------------------------------------------------------- driver off
+* Restore holds out on vref through a switch, so the driver's gate is pulled
+* to vss to keep it from sinking more than the source's 1.5 uA from vref.
+xmoff  in    off   vss   vss   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------- wire estimates
 cwout  out   vss 20f
