@@ -46,6 +46,15 @@ echo "op check: ibias uA $&ibias_op gn-gp $&v(xch.gn) $&v(xch.gp) out vref $&v(o
 let idd_op = -i(vdd)*1e6
 echo "op check: idd uA $&idd_op"
 
+* gates on vref
+let gp_mv = 1e3*(v(xch.gp) - v(vref))
+let gn_mv = 1e3*(v(xch.gn) - v(vref))
+echo "gate check: gp $&gp_mv mV gn $&gn_mv mV from vref"
+if abs(gp_mv) > 2 or abs(gn_mv) > 2
+  echo "gate check failed: a gate is more than 2 mV from vref, so no figure is printed"
+  quit
+end
+
 ac dec 20 1e-5 100k
 let gain = db(v(out)/(v(sigp)-v(sign)))
 meas ac gain_db find gain at=10

@@ -52,12 +52,33 @@ op
 let ib = i(vib)*1e6
 let tail_hi = (i(vdota) - i(vib))*1e6
 echo "op check: ibias uA $&ib gn-gp $&v(gn) $&v(gp) out vref $&v(out) $&v(vref)"
+
+* gates on vref
+let gp_mv = 1e3*(v(gp) - v(vref))
+let gn_mv = 1e3*(v(gn) - v(vref))
+echo "gate check: gp $&gp_mv mV gn $&gn_mv mV from vref"
+if abs(gp_mv) > 2 or abs(gn_mv) > 2
+  echo "gate check failed: a gate is more than 2 mV from vref, so no figure is printed"
+  quit
+end
+
+* OTA on the corner's supply
 let vlow = v(vdd)
 alter vdda dc = $&vlow
 op
 let tail_lo = (i(vdota) - i(vib))*1e6
 let loss = 100*(op1.tail_hi - tail_lo)/op1.tail_hi
 echo "op check: tail uA $&op1.tail_hi to $&tail_lo"
+
+* gates on vref
+let gp_mv = 1e3*(v(gp) - v(vref))
+let gn_mv = 1e3*(v(gn) - v(vref))
+echo "gate check: gp $&gp_mv mV gn $&gn_mv mV from vref"
+if abs(gp_mv) > 2 or abs(gn_mv) > 2
+  echo "gate check failed: a gate is more than 2 mV from vref, so no figure is printed"
+  quit
+end
+
 echo "tail_loss_pct = $&loss"
 .endc
 

@@ -51,14 +51,42 @@ op
 let ibias_op = 1e6*i(vib)
 echo "op check: ibias uA $&ibias_op gn-gp $&v(gn) $&v(gp) out vref $&v(out) $&v(vref)"
 
+* gates on vref
+let gp_mv = 1e3*(v(gp) - v(vref))
+let gn_mv = 1e3*(v(gn) - v(vref))
+echo "gate check: gp $&gp_mv mV gn $&gn_mv mV from vref"
+if abs(gp_mv) > 2 or abs(gn_mv) > 2
+  echo "gate check failed: a gate is more than 2 mV from vref, so no figure is printed"
+  quit
+end
+
+* Output settle is checked here as well, before any analysis, so that a
+* failed check in either state leaves no figure.
+let vhigh = v(vdig)
+set vhigh = "$&vhigh"
+alter vsgn dc = $vhigh
+op
+echo "op check: settle_gn $&v(settle_gn) gn-gp $&v(gn) $&v(gp) out vref $&v(out) $&v(vref)"
+
+* gates on vref
+let gp_mv = 1e3*(v(gp) - v(vref))
+let gn_mv = 1e3*(v(gn) - v(vref))
+echo "gate check: gp $&gp_mv mV gn $&gn_mv mV from vref"
+if abs(gp_mv) > 2 or abs(gn_mv) > 2
+  echo "gate check failed: a gate is more than 2 mV from vref, so no figure is printed"
+  quit
+end
+alter vsgn dc = 0
+
 * voltage, then current injection, normal state
 ac dec 20 1 100meg
 let tv = -v(out)/v(fbo)
+set vplot = $curplot
 alter vinj ac = 0
 alter iinj ac = 1
 ac dec 20 1 100meg
 let ti = i(vinj)/(1 - i(vinj))
-let loopgain = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let loopgain = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
 let tdb = db(loopgain)
 let tph = 180/pi*cph(loopgain)
 meas ac fc_hz when tdb=0 fall=1
@@ -67,19 +95,17 @@ let pm = 180 + phase_fc
 echo "pm_deg = $&pm"
 
 * the same in output settle
-let vhigh = op1.vdig
-alter vsgn dc = $&vhigh
-op
-echo "op check: settle_gn $&v(settle_gn) gn-gp $&v(gn) $&v(gp) out vref $&v(out) $&v(vref)"
+alter vsgn dc = $vhigh
 alter vinj ac = 1
 alter iinj ac = 0
 ac dec 20 1 100meg
 let tv = -v(out)/v(fbo)
+set vplot = $curplot
 alter vinj ac = 0
 alter iinj ac = 1
 ac dec 20 1 100meg
 let ti = i(vinj)/(1 - i(vinj))
-let loopgain = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
+let loopgain = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
 let tdb = db(loopgain)
 let tph = 180/pi*cph(loopgain)
 meas ac fc_settle_hz when tdb=0 fall=1

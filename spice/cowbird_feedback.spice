@@ -55,9 +55,10 @@ cwm2  m2    vss   0.5f
 .ends cowbird_feedback_pr
 
 * ---------------------------------------------------------------- unit stacks
-* sixteen 0.55/20 nfet units in series on one gate and one well
-.subckt cowbird_feedback_stack16 d s g b
-xu1   d    g n1   b sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+* sixteen 0.55/20 nfet units in series on one gate and one well; the first
+* unit's drain may share a diffusion drawn by another device
+.subckt cowbird_feedback_stack16 d s g b drain_area=0.16 drain_perim=1.68
+xu1   d    g n1   b sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad={drain_area} as=0.16 pd={drain_perim} ps=1.68
 xu2   n1   g n2   b sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xu3   n2   g n3   b sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xu4   n3   g n4   b sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
@@ -75,8 +76,9 @@ xu15  n14  g n15  b sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 
 xu16  n15  g s    b sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 .ends cowbird_feedback_stack16
 
-* eight 0.55/20 nfet units in series on one gate and one well
-.subckt cowbird_feedback_stack8 d s g b
+
+* twelve 0.55/20 nfet units in series
+.subckt cowbird_feedback_stack12n d s g b
 xu1   d    g n1   b sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xu2   n1   g n2   b sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xu3   n2   g n3   b sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
@@ -84,8 +86,28 @@ xu4   n3   g n4   b sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 
 xu5   n4   g n5   b sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xu6   n5   g n6   b sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xu7   n6   g n7   b sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
-xu8   n7   g s    b sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
-.ends cowbird_feedback_stack8
+xu8   n7   g n8   b sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xu9   n8   g n9   b sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xu10  n9   g n10  b sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xu11  n10  g n11  b sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xu12  n11  g s    b sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+.ends cowbird_feedback_stack12n
+
+* twelve 0.55/20 lvt pfet units in series
+.subckt cowbird_feedback_stack12p d s g b
+xu1   d    g n1   b sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xu2   n1   g n2   b sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xu3   n2   g n3   b sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xu4   n3   g n4   b sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xu5   n4   g n5   b sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xu6   n5   g n6   b sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xu7   n6   g n7   b sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xu8   n7   g n8   b sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xu9   n8   g n9   b sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xu10  n9   g n10  b sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xu11  n10  g n11  b sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xu12  n11  g s    b sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+.ends cowbird_feedback_stack12p
 
 * ---------------------------------------------------------------- network
 .subckt cowbird_feedback inp inn gp gn out vref restore_gp restore_gn settle_gp settle_gn
@@ -129,11 +151,12 @@ xprn   gn out  vref vss cowbird_feedback_pr
 * vref, the outer one set from the outer terminal in a p-well there. Each
 * stack carries at most 16 fA when its own reference is the source, so the
 * output swing cannot drive the element further, and near 0 V it is about
-* 3 Tohm at every corner.
-xhpa   gp  hp   hvr  vref cowbird_feedback_stack16
-xhpb   hp  vref hvr  vref cowbird_feedback_stack16
-xhna   gn  hn   hvr  vref cowbird_feedback_stack16
-xhnb   hn  out  hor  out  cowbird_feedback_stack16
+* 3 Tohm at every corner. Its gate-side unit shares the switch's drain
+* diffusion, so the gate still touches one n+ diffusion.
+xhpa   gp  hp   hhv  vref cowbird_feedback_stack16 drain_area=0 drain_perim=0
+xhpb   hp  vref hhv  vref cowbird_feedback_stack16
+xhna   gn  hn   hhv  vref cowbird_feedback_stack16 drain_area=0 drain_perim=0
+xhnb   hn  out  hho  out  cowbird_feedback_stack16
 
 * ---------------------------------------------------------------- gate switches
 * One minimum n+ diffusion touches each gate. The switches sit in an
@@ -144,50 +167,67 @@ xswp   gp  sgp  ap   vref sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.122 as=0.122 pd=1.42 ps=1.42                 $ minimum, about 0.3 fC onto 25 pF at turn-off
 xswn   gn  sgn  an   vref sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.122 as=0.122 pd=1.42 ps=1.42                 $ matches xswp; its charge reaches out through Cf
-xorp   restore_gp settle_gp sgp vdd vss cowbird_feedback_or
+xorp   restore_gp settle_gp sgq vdd vss cowbird_feedback_or
+xorq   sgq settle_gn sgp vdd vss cowbird_feedback_or
 xorn   restore_gn settle_gn sgn vdd vss cowbird_feedback_or
 
 xbyp   ap  restore_gp vref vref sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.122 as=0.122 pd=1.42 ps=1.42                 $ bypass of the gp settle element
-xbyn   an  restore_gn vref vref sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42                 $ bypass of the gn settle element
-* Holds an on vref outside output settle, so the open gn switch never has
-* the output swing across it. It only has to beat the settle element's fA.
-xclan  an  settle_gn vref vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1
+xbyn   an  restore_gp vref vref sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.122 as=0.122 pd=1.42 ps=1.42                 $ bypass of the gn settle paths, in restore only
+* Holds an on vref while the gn switch is open, so the open switch never
+* has the output swing across it. It only has to beat the settle element's fA.
+xclan  an  sgn vref vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * output held on vref, driver off (the output stage's own pin)
-xswo   out restore_gn vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58                   $ sinks the 1.5 uA output source into vref
+xswo   out restore_gn vref vss sky130_fd_pr__nfet_01v8 w=10 l=0.15
++ ad=2.9 as=2.9 pd=20.58 ps=20.58                   $ sinks the 1.5 uA output source into vref with under 0.5 mV
 
-* ---------------------------------------------------------------- gp settle element
-* An nfet and a pfet unit in parallel, each set from vref. Their sum is
-* near 2 I sinh(v / UT), odd in v, so the mains common mode on gp averages
-* out and gp settles on vref. About 17 Gohm near 0 V.
-xsgn   ap   gsn  vref vref sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
-xsgq   ap   gsq  vref vref sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 
+* ---------------------------------------------------------------- input settle elements
+* A 12-unit nfet stack and a 12-unit pfet stack in parallel at each gate,
+* each set from vref. Their sum is near 2 I sinh(v / UT), odd in v, so the
+* mains common mode averages out and each gate settles on its own mean.
+* About 50 Gohm near 0 V. The pfets sit in a well on vdd, because in a
+* well on vref the fast lvt corner at 70 C leaks more than the unit
+* current at zero gate drive. gn takes the same path as gp while the
+* output is held, so both gates carry the same common mode when the loop
+* closes.
+xsgn   bp   vref gsn  vref cowbird_feedback_stack12n
+xsgq   bp   vref gsq  vdd  cowbird_feedback_stack12p
+xselp  ap   restore_gn bp vref sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.122 as=0.122 pd=1.42 ps=1.42                 $ gp input settle path, as xsel
+xsnn   bn   vref gsn  vref cowbird_feedback_stack12n
+xsnq   bn   vref gsq  vdd  cowbird_feedback_stack12p
+xsel   an   restore_gn bn vref sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.122 as=0.122 pd=1.42 ps=1.42                 $ gn input settle path, open from output settle on
 
 * ---------------------------------------------------------------- gn settle element
-* Two 8-unit stacks across Cf, set like the hold element; at most 31 fA
-* either way and about 1.7 Tohm near 0 V.
-xsxa   an   mx   hvr  vref cowbird_feedback_stack8
-xsxb   mx   out  hor  out  cowbird_feedback_stack8
+* Two 12-unit stacks across Cf, set like the hold element from their own
+* replicas; at most 21 fA either way and about 2.5 Tohm near 0 V.
+xsxa   an   mx   hvr  vref cowbird_feedback_stack12n
+xsxb   mx   out  hor  out  cowbird_feedback_stack12n
+
+* Its twin at gp, to vref, keeps gp closed from input settle through output
+* settle, so both gates see the same network and rectify the mains common
+* mode alike. Across 27 pF it moves gp with a time constant near 30 s.
+xspa   ap   mp   hvr  vref cowbird_feedback_stack12n
+xspb   mp   vref hvr  vref cowbird_feedback_stack12n
 
 * ---------------------------------------------------------------- bias
 * Every current is a copy of the bias through the OTA's pbias, so each
 * element's resistance, near UT / I, follows the trimmed poly resistor and
 * not the temperature. All units are 0.55/20 in weak inversion.
-xsrc1  src1 pbias vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
-xsrc2  src2 pbias src1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
-xsrc3  src3 pbias src2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
-xsrc4  nb   pbias src3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68  $ about 0.26 nA
-xbase  nb   nb   vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 m=52        $ 5 pA a unit
+xsrc   nb   pbias vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68        $ about 1.3 nA
+xbase  nb   nb   vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 m=52   $ 26 pA a unit
 
-* sinks
+* sinks, one unit each
 xkvr   pvr  nb   vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xkor   por  nb   vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
-xksn   psn  nb   vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 m=3
-xksq   gsq  nb   vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 m=3
+xksn   psn  nb   vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xksq   gsq  nb   vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xkhv   phv  nb   vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xkho   pho  nb   vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 
 * pfet mirrors into the nfet replicas
 xdvr   pvr  pvr  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
@@ -196,12 +236,19 @@ xdor   por  por  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.1
 xmor   hor  por  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xdsn   psn  psn  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xmsn   gsn  psn  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xdhv   phv  phv  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xmhv   hhv  phv  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xdho   pho  pho  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xmho   hho  pho  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 
-* replicas, 0.25 pA a unit for the stacks and 0.75 pA for the gp element
-xrvr   hvr  hvr  vref vref sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 m=40
-xror   hor  hor  out  out  sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 m=40   $ p-well on out
-xrsn   gsn  gsn  vref vref sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 m=20
-xrsq   gsq  gsq  vref vref sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 m=20
+* replicas: 0.13 pA a unit for the hold stacks, 0.26 pA for the gn settle
+* stacks and 3.2 pA for the gp settle stacks
+xrvr   hvr  hvr  vref vref sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 m=100
+xror   hor  hor  out  out  sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 m=100   $ p-well on out
+xrsn   gsn  gsn  vref vref sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 m=8
+xrhv   hhv  hhv  vref vref sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 m=200
+xrho   hho  hho  out  out  sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 m=200   $ p-well on out
+xrsq   gsq  gsq  vref vdd  sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 m=8
 
 * ---------------------------------------------------------------- well diodes
 * estimated areas
@@ -220,6 +267,8 @@ cwgn   gn   vss 8f     $ as cwgp
 cwout  out  vss 15f    $ route to the output stage
 cwap   ap   vss 1f
 cwan   an   vss 1f
+cwbp   bp   vss 1f
+cwbn   bn   vss 1f
 cwsgp  sgp  vss 2f
 cwsgn  sgn  vss 2f
 

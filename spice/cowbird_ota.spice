@@ -31,17 +31,14 @@ xmob   split dn   vss   vss   sky130_fd_pr__nfet_01v8_lvt w=400 l=2.5 ad=116 as=
 
 * ---------------------------------------------------------------- compensation
 * Cc returns to the low-impedance split node, not to o1 (indirect compensation);
-* 4 pF puts the loop crossover near 16 kHz, under a tenth of the output pole
+* 4 pF puts the loop crossover near 16 kHz, under a tenth of the output pole;
+* drawn as 2 x 2 units of 22.3 x 22.3, the same area, since the kit's
+* generator draws 30 x 30 at most
 xcc    split out sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6  $ bottom plate (c1) on the driven output
 
-* ---------------------------------------------------------------- wire estimates
-cwt    tail  vss 20f
-cwo1   o1    vss 10f
-cwdn   dn    vss 10f
-cwsp   split vss 5f
-cwpb   pbias vss 10f
-
-* ibias and pbias are one net drawn as two pins; 10 ohm of metal between them
-rwpb   ibias pbias 10
+* ---------------------------------------------------------------- bias pins
+* ibias and pbias are one net drawn as two pins; 1 um of metal1 between them
+* (about 0.25 ohm) keeps both as ports through LVS
+rpb    ibias pbias sky130_fd_pr__res_generic_m1 w=0.5 l=1
 
 .ends cowbird_ota
