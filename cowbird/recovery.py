@@ -121,11 +121,13 @@ def period_means(time, value, start: float, stop: float, period: float):
 def time_constant(centres, errors, floor: float) -> float | None:
     """Time for an error to fall to 1/e of its first value, or None.
 
-    The first period mean is the start. A start under `floor` gives no time
+    The error is taken about its last period mean, where the state ends, and
+    the first period mean is the start. A start under `floor` gives no time
     constant, and neither does an error that never falls that far.
     """
-    errors = np.abs(np.asarray(errors, dtype=float))
+    errors = np.asarray(errors, dtype=float)
     centres = np.asarray(centres, dtype=float)
+    errors = np.abs(errors - errors[-1])
     if errors.size < 3 or errors[0] < floor:
         return None
     target = errors[0] / math.e

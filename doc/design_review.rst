@@ -5,7 +5,7 @@ cowbird-afe design review: findings
 1. Findings
 ===========
 
-The plan was reviewed by hand calculation before design work, and again later by reading the plan against the specification. The table below gives each finding with its failing case, its severity, the fix or the reason for none, and the bench or test that covers it. Rows marked pending are listed in ``signoff/pending``.
+The plan was reviewed by hand calculation before design work, and again after each cut. Each table below gives a finding with its failing case, its severity, the fix or the reason for none, and the bench or test that covers it. Rows marked pending are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +30,7 @@ The plan was reviewed by hand calculation before design work, and again later by
      - nfet_01v8 load flicker puts the noise at 6.6 uVrms at ss.
      - serious
      - lvt loads of 2000 um2 each (400/2.5 + 400/2.5).
-     - ``noise`` row: 1.47 to 2.22 uVrms over the five corners.
+     - ``noise`` row, with the junction noise at both gates counted (review finding R3 below).
    * - 4
      - A pseudo-resistor well on ``out`` rectifies the output swing (0.7 to 6.9% THD).
      - serious
@@ -44,8 +44,8 @@ The plan was reviewed by hand calculation before design work, and again later by
    * - 6
      - The input nodes take hours to settle after power-up or an electrode step.
      - serious
-     - Minimum NMOS restore switches across each element, pulsed by the control logic.
-     - Switches are in ``cowbird_feedback``; the logic and the recovery bench are pending.
+     - Four control states (restore, input settle, output settle, normal) with a switch, bypass and settle path at each gate.
+     - ``recovery`` bench and its rows; ``settle`` bench for the time constants. The logic that drives the pins is pending.
    * - 7
      - A model with an implied 1/f slope misses the 20% noise agreement.
      - serious
@@ -94,8 +94,8 @@ The plan was reviewed by hand calculation before design work, and again later by
    * - 16
      - ``.noise`` omits junction shot noise.
      - minor
-     - Not simulated; an estimate of 4.1 uVrms at 70 C for the two inputs is recorded in the design notes.
-     - Not covered by a run.
+     - The thermal noise of each gate's zero-biased junctions is added by a noise-only generator sized from replicas in the same deck. Shot noise of forward-biased junctions is not simulated; no junction at a gate is forward-biased in the normal state.
+     - ``noise`` bench prints ``g_gp_ps`` and ``g_gn_ps``.
    * - 17
      - Trim switches need only 10% of an LSB.
      - minor
@@ -107,10 +107,50 @@ The plan was reviewed by hand calculation before design work, and again later by
      - Stop time 0.2 s and maximum step 20 us.
      - ``channel`` bench (about 2 s a corner).
 
-2. Second review
-================
+2. Review of the restore plan
+=============================
 
-The second review read the plan and the specification after the first cut existed, without simulation. Each case was then run or checked as follows.
+The restore plan of the first cut was read against the specification, without simulation. The four-state network replaced that plan, and each case now stands as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - With restore high, ``gn`` is tied to ``out``, the feedback factor nears 1 and the loop rings.
+     - serious
+     - Restore now opens the loop. It holds ``out`` on ``vref`` through its own switch and turns the output driver off, so no closed loop runs through a switch.
+     - ``loop`` bench prints the margin in the normal state and in output settle (row ``phase_margin_settle``).
+   * - P2
+     - A short restore pulse stores the instantaneous input, so the output can clip for minutes after release.
+     - serious
+     - Input and output settle follow restore, each on a weak path set from the bias.
+     - ``recovery`` bench, releases at the signal peak and at the mains trough (rows ``release_baseline``, ``release_swing``).
+   * - P3
+     - Junction leakage and the simulator's gmin pull both gates away from 0.5 V.
+     - serious
+     - Every junction that touches a gate returns to ``vref`` (switches in a p-well on ``vref``, the pseudo-resistor's gate-side well on ``vref``), and a bias-tracking hold element gives each gate a DC path that outweighs gmin at 0 C.
+     - Gate check in every deck (fails beyond 2 mV); row ``gate_sag`` at every corner.
+   * - P4
+     - The restore pulse after reset can end before ``vdd`` is up, leaving ``out`` at a rail for hours.
+     - serious
+     - Restore is held through reset and the supply ramp. The logic that enforces it is not built yet.
+     - ``recovery`` bench power-up event (rows ``restore_error``, ``powerup_error``); the logic is pending.
+   * - P5
+     - No row holds the 0.5 Hz lower band edge.
+     - serious
+     - The ``ac`` sweep starts at 10 uHz and prints ``flow_hz``.
+     - Row ``band_low`` at every corner and at the crossings.
+
+3. Review of the first cut
+==========================
+
+The first cut was reviewed in scratch decks built from the sign-off corner header and netlist. Each finding is listed with its fix.
 
 .. list-table::
    :header-rows: 1
@@ -122,27 +162,77 @@ The second review read the plan and the specification after the first cut existe
      - Fix
      - Covered by
    * - R1
-     - With ``restore`` high, ``gn`` is tied to ``out``, the feedback factor nears 1 and the loop rings.
+     - Power-up with 300 mV of electrode offset leaves ``out`` 97 mV (tt) to 195 mV (sf, 0 C) from ``vref``, settling over tens of seconds.
      - serious
-     - The ``gn`` switch has a pfet_01v8 of L 20 um in series, 1.3 Gohm or more at every corner, so Cf still sets the feedback at crossover.
-     - ``loop`` bench prints ``pm_restore_deg``; row ``phase_margin_restore``, 77 to 82 degrees.
+     - Restore holds ``gp``, ``gn`` and ``out`` on ``vref`` through the supply ramp, then input and output settle run on paths set from the bias.
+     - ``recovery`` power-up event (rows ``restore_error``, ``powerup_error``); ``offset`` bench over 30 mismatch samples (row ``offset_mismatch``).
    * - R2
-     - A short restore pulse stores the instantaneous input, so the output can clip for minutes after release.
+     - A release at the signal peak parks ``out`` 220 mV under ``vref`` and clips it.
      - serious
-     - The control logic must follow the hard pulse with a weaker path of about 1 s at each gate and open it last. Not built yet.
-     - Recovery bench, releasing at the signal peak and at the mains trough (pending with the logic).
+     - Both gates settle to their own mean in input settle while ``out`` is held, so the loop closes on the signal and not on its value at the release.
+     - ``recovery`` release at the peak (rows ``release_baseline``, ``release_swing``).
    * - R3
-     - Junction leakage to the substrate pulls both gates below 0.5 V, and the kit's four-terminal pfet has no well diode.
+     - ``.noise`` leaves out the zero-biased junctions at ``gp`` and ``gn``, the largest source at 70 C.
      - serious
-     - Well-to-substrate diodes are in the netlist, the switches sit in a p-well on ``vref``, and every deck prints ``gp`` and ``vref``. At 70 C a floating ``gp`` sits 8.5 mV low. At 0 C the simulator's gmin across the well junctions pulls both gates about 100 mV low in the AC benches, so ``window`` and ``headroom`` hold ``restore`` high and let the switches set the gates.
-     - Row ``gate_sag`` at ff and fs; ``window`` and ``headroom`` op checks. The cold sag in the AC benches is listed as open.
+     - Noise-only generators at both gates, sized at each corner from replicas of the same junctions at plus and minus 1 mV.
+     - ``noise`` bench (``g_gp_ps``, ``g_gn_ps``); rows ``noise`` and ``noise_stretch``.
    * - R4
-     - The restore pulse after reset can end before ``vdd`` is up, leaving ``out`` at a rail for hours.
+     - The ``channel`` window at ff starts before the baseline settles, and at fs the mains mixes with the signal (0.8% of the fundamental). The ``gp`` and ``gn`` networks differed.
      - serious
-     - ``restore`` must stay high during reset, ``rst_n`` must stay low until ``vdd``, ``vref`` and the bias have settled, and the clock range and minimum pulse length must be stated. Not built yet.
-     - Recovery bench (pending with the logic).
+     - The window is two whole periods from 0.2 s, detrended with the tones fitted together; the 30 and 70 Hz products are printed. The networks are alike in the normal state.
+     - ``channel`` bench (rows ``function``, ``function_typical``, ``mains_products``); ``cmrr`` without mismatch at every corner (row ``cmrr_nominal``); ``tests/test_spectrum.py``.
    * - R5
-     - No row holds the 0.5 Hz lower band edge.
+     - The lower band edge reads 0.475 Hz at sf, 1.3 V, 70 C and 0.49 Hz at ff, under 3% of margin.
      - serious
-     - The ``ac`` sweep starts at 10 uHz and prints ``flow_hz``.
-     - Row ``band_low``, met at every corner (0.49 Hz at ff, 0.43 Hz at fs) with three-device pseudo-resistors.
+     - The bias-tracking hold element sets the band edge; junctions that touch a gate return to ``vref`` and no longer shunt Cf.
+     - Row ``band_low`` at every corner and at the crossings (``runs/crossings.txt``).
+   * - R6
+     - ``.ci/run`` stops where ``python3`` is Debian's own, and the benches call whatever ``python3`` is first on PATH.
+     - minor
+     - ``.ci/run`` makes a virtual environment under ``build/``, puts it first on PATH and checks for Python 3.11 or later.
+     - ``.ci/run``.
+   * - R7
+     - ``make trim`` hides a sign-off error behind ``tee``; ``make tb TEMP=0`` runs trim at 0 C and ends in a make error; ``make layout`` and ``make pex`` name rows that do not exist.
+     - minor
+     - Pipelines fail with their first command, ``make tb`` keeps trim at 27 C, ``make layout`` and ``make pex`` run the drawn core.
+     - ``tests/test_make.py``.
+
+4. Second review of the architecture
+====================================
+
+The architecture was revised for the four states and reviewed again. Its serious items are listed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A gate common-mode error after release reaches the output multiplied by 100.
+     - serious
+     - Four states. The recovery bench then showed the same fault at the ``gn`` release: a ``gn`` held on ``vref`` through input settle takes the instantaneous mains at the release into the loop, and ``out`` railed at every corner. ``gn`` therefore settles on a path matched to ``gp``'s while ``out`` is held.
+     - ``recovery`` release at the mains trough (rows ``input_settle_error``, ``release_baseline``).
+   * - D2
+     - Two switch diffusions at a gate put the counted noise over 6 uVrms at ff.
+     - serious
+     - One n+ diffusion at each gate, shared by the switch and the hold element; the settle paths sit behind the switch.
+     - ``noise`` bench and rows.
+   * - D3
+     - A switched-capacitor settle path needs an in-band clock, and the output signal aliases onto the baseline.
+     - serious
+     - Continuous MOS elements set by replicas of the bias current; no switched capacitor.
+     - ``settle`` bench (rows ``tau_input_settle``, ``tau_output_settle``).
+   * - D4
+     - Holding the control pins low moved the ``headroom`` row off its common mode through gmin at 0 C.
+     - serious
+     - Gates within 2 mV of ``vref`` by circuit in the normal state at every corner; ``window`` and ``headroom`` run in the normal state.
+     - Gate check in every deck; rows ``headroom``, ``window_*``.
+   * - D5
+     - A crystal-rate clock in the co-simulated sequence blows the CI time.
+     - serious
+     - Counts at 1.024 kHz; the recovery record is driven from the bench with 50 us steps.
+     - ``recovery`` bench, about 5.5 CPU-min a corner at tt.

@@ -1,26 +1,11 @@
 # ------------------------------------------------------------------------
 # cowbird_ota.tcl
-# Layout of the OTA core, drawn from the kit's devices in headless Magic
+# OTA core layout from the kit's devices
 # ------------------------------------------------------------------------
-#
-# From the project's root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/cowbird_ota.tcl
-# writes build/gds/cowbird_ota.gds.
-#
-# Floorplan, top to bottom:
-#   mirror   two rows of 14 fingers 20/8, units T T R T R T T, n-well on vdd
-#   pair     two rows of 82 fingers 25/1.5 (ABBA x 10 and a dummy at each end),
-#            both rows in one n-well on tail
-#   loads    two rows of four cells D O O D, each cell 4 fingers of the upper
-#            device over 4 of the lower one, 25/2.5; Cc (2 x 2 MIM units) on the left
-#
-# Fingers are 25 um wide at most, so that no diffusion lies more than 15 um
-# from its guard ring's tap (latch-up rules LU.2 and LU.3). Horizontal wires
-# are metal2 rails and vertical ones metal1, so they cross freely; a via1
-# joins them only where a net meets its own rail. Two rows that share a
-# channel have the same net in each column, so each column is one metal1 strip
-# through the channel. The device geometry below (finger pitch, strip and gate
-# pad edges) is that of the kit's generator for these sizes.
+
+# Fingers stay 25 um wide at most, so that no diffusion lies more than
+# 15 um from its guard ring's tap (latch-up rules LU.2 and LU.3). The
+# finger pitch and pad edges below are those of the kit's generator.
 
 set out_gds build/gds/cowbird_ota.gds
 file mkdir [file dirname $out_gds]

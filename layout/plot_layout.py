@@ -1,9 +1,7 @@
-"""Draw the OTA core's layout as a PNG for the documents.
-
-    $PYTHON_EXE layout/plot_layout.py [GDS] [PNG]
-
-defaults: build/gds/cowbird_ota.gds and doc/ota_layout.png. Needs the klayout module.
-"""
+# ------------------------------------------------------------------------
+# plot_layout.py
+# PNG of the OTA core layout
+# ------------------------------------------------------------------------
 
 import sys
 from pathlib import Path

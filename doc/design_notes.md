@@ -45,3 +45,51 @@ Each entry is a design failure met while building the channel: what failed, its 
 Attempt 2 failed because gmin across the inner well's substrate diode pulls that node about 0.2 V low, and with conductances near 1e-15 S the iteration noise at ngspice's current resolution exceeds the convergence tolerance (a reltol of 5e-3 converged it in a scratch copy; no bench was loosened). Six devices (3746 / 3292 Gohm) failed in the same way. Longer devices in attempt 3 (L 1.5 or 2 um) pushed the 70 C sag of a floating gate past 10 mV. The 2e12 ohm and 1% rows of the `gn` element stay pending with the figures of attempt 3.
 
 **Junction shot noise.** `.noise` does not include the shot noise of the junctions at `gp` and `gn`. From the saturation currents at 70 C it was estimated, for the two-device element, at about 4.1 uVrms input-referred for the two inputs, which would put the channel total near 5 uVrms at 70 C. This is an estimate, not a simulation.
+
+## 4. Restore and settle
+
+**gmin pulled the gates at 0 C.** At 0 C ngspice's gmin (1e-15 S) across the gate-side pseudo-resistor's well-to-substrate junction outweighed every real path and held both gates about 100 mV under `vref` in the AC benches. The gate-side pfet now sits in a well on `vref`, and the switch in a p-well on `vref`, so every junction that touches a gate, and every gmin across one, returns to `vref`. The gates sit within 0.15 mV of `vref` at all five corners (gate check in every deck).
+
+**No DC path from gn to the output at 0 C.** With that well on `vref` the pseudo-resistor's junctions no longer reach `out`, and at sf the operating point put `out` at 0.21 V for 42 uV of difference between the gates (ac bench). Neither pfet threshold can make a zero-biased channel carry this at both ends of the range: the lvt pfet leaks 12 to 38 pA a 0.55/20 unit at 70 C with no gate drive, and the plain pfet carries under 0.1 pA with 0.5 V of drive at 0 C (unit sweeps at each corner). Each gate therefore has a hold element of two 16-unit nfet stacks, set from replicas of the bias current with the gate above the source, about 3 Tohm at every corner. Each stack carries at most about 16 fA when its own reference is the source, so the output swing cannot drive it further. The gn element's r0 and 0.25 V figures now hold at every corner (pseudores bench).
+
+**A well diode broke the operating point.** With the p-well on `out` modelled by the kit's `pw2dn` diode to a deep n-well on `vdd`, the operating point converged to `out` at 58 mV with 1.5 uA entering `out` and no element carrying it (ac bench, tt; the same with a `pd2nw` diode there). Adding 0 V probes in series moved it to the right solution. The deep n-well under that p-well is now tied to `out`, and no junction runs from `out` to `vdd`.
+
+**Replicas on another model bin.** A 21/20 replica and 0.42/20 element units fell into different width bins, and the element carried about 50 times the intended current (gds of 230 pS at ff). Every replica is now made of the element's own unit, repeated.
+
+**A bin that fails at ss.** `nfet_01v8` and `pfet_01v8` of 0.42/20 stop ngspice at ss with a negative `pclm`. Every 20 um unit is 0.55 wide.
+
+**Restore left out 2 to 5 mV off.** The 1 um switch that holds `out` carries the output source's 1.5 uA, 2.3 mV at tt and 5.2 mV at fs 1 ms into restore (recovery bench). At 10 um it is under 0.4 mV.
+
+**The gn release railed the output.** With `gn` held on `vref` through input settle, as first planned, `gp` carries the mains common mode and `gn` does not. At the release the loop copied the instantaneous difference, up to 37 mV, into `out` multiplied by 100, and `out` sat at the rail at every corner. `gn` now takes an input settle path matched to `gp`'s while `out` is held, so both gates carry the same common mode when the loop closes.
+
+**Asymmetric networks in output settle.** The output settle element rectifies the mains common mode on `gn` and has no twin on `gp`, which drove the baseline 40 to 440 mV off during output settle (recovery bench, all corners). A twin to `vref` at `gp` now stays closed from input settle through output settle. The remaining error is set by the input settle element's own offset and by the gates' junctions to `vref` at 70 C, which multiply any gate offset into the output.
+
+The recovery rows were tried three times (recovery bench, five corners, each row's worst corner).
+
+| Attempt | Network | restore_error_mv | gp_error_mv | baseline_error_mv | swing_min_pct | Outcome |
+|---|---|---|---|---|---|---|
+| 1 | `gn` held through input settle, 1 um output switch | 2.3 to 5.2 | 1.3 to 6.5 | about 500 | 0 | output at the rail after every release |
+| 2 | `gn` on a matched input settle path, 10 um output switch | 0.36 | 7.9 | 436 | 37 | rail at ff and fs |
+| 3 | twin of the output settle element at `gp` | 0.37 | 8.6 | 104 | 97 | kept |
+
+Attempt 1 was run on a three-second record at each corner; attempts 2 and 3 on the full five-event bench. The input settle element's offset comes from its pfet half: in a well on `vref` the fast lvt corner leaks more than the unit current, and in a well on `vdd` its reverse-biased junctions feed about 0.1 pA into the stack at 70 C. The time constants were tuned twice on the `settle` bench:
+
+| Attempt | Elements | tau_gp_s | tau_out_s |
+|---|---|---|---|
+| 1 | 4-unit input settle stacks, 8-unit output settle stacks | about 0.13 (transient, tt) | 0.12 to 0.21 |
+| 2 | 12-unit input settle stacks, 8-unit output settle stacks | 0.24 to 0.95 | 0.12 to 0.21 |
+| 3 | 12-unit input and output settle stacks | 0.20 to 0.95 | 0.17 to 1.20 |
+
+The spread comes from the replicas: their drain junctions leak at 70 C, which weakens the output settle element there, and the lvt pfet mirror of 0.55/20 copies pbias with a ratio that moves about three times across the corners.
+
+**Junction noise counted.** With generators sized from replicas of the gate junctions, the noise reads 5.07 uVrms at ff and 4.13 at fs, against 1.84 and 1.75 from `.noise` alone (noise bench). The switch and the hold element share one n+ diffusion at each gate, which keeps the total under 6 uVrms.
+
+## 5. OTA layout
+
+**Cc wider than the kit's MIM generator.** One `cap_mim_m3_1` of w = l = 44.6 came out 30 by 30 um with no error, because the kit's Magic generator draws at most 30 by 30 a unit. Cc is drawn as 2 by 2 units of 22.3 um, the same 1989 um2, and LVS merges the parallel units.
+
+**Fingers too wide for the latch-up rules.** Fingers of 50 um (pair, loads) and 40 um (mirror) put diffusion more than 15 um from a tap, against Magic's LU.2 and LU.3. Fingers are 25 um and 20 um.
+
+**Two pins on one net.** The ideal 10 ohm resistor between `ibias` and `pbias` fails LVS, and two labels on one piece of metal read as shorted ports. A 1 by 0.5 um metal1 resistor (`res_generic_m1`, about 0.25 ohm) keeps two nets and two ports, and the mirror's reference drains come out on their own `ibias` rail.
+
+**Identical cells at one spot.** Magic refuses to place a cell on an identical copy of itself, so each load cell is created at its final position.
