@@ -47,6 +47,7 @@ cload  out   0     10p
 
 .control
 set num_threads=1
+save out vref
 tran 100u 2.612 0 100u uic
 meas tran out_mean avg v(out) from=2.512 to=2.612
 meas tran vref_mean avg v(vref) from=2.512 to=2.612

@@ -34,7 +34,7 @@ Rinp   inp    0     51k
 Rinn   inn    0     51k
 Vgp    gp     0     0.5
 Vgn    gn     0     0.5
-Vout   outf   0     0.5
+Eout   outf   0     gp 0 1
 Rout   outf   out   1k
 Xdut   inp inn gp gn out vref restore_gp restore_gn settle_gp settle_gn vdd pbias 0
 +      cowbird_feedback
@@ -44,67 +44,56 @@ set num_threads=1
 set opbad = 0
 
 * ---------------------------------------------------------------- sweep
-* At vref exactly, the current into gp is what pulls a floating gp.
+* DC sweeps from vref down to 0.25 V and up to 0.75 V in 1 mV steps, out
+* following gp, so each point starts from its neighbour's solution.
 op
 if abs(v(restore_gp)) > 1e-9
   set opbad = 1
 end
+echo op check: gp $&v(gp) V out $&v(out) V gn $&v(gn) V vref $&v(vref) V pbias $&v(pbias) V
 let igp = i(vgp)
 set igp0 = "$&igp"
 
-alter vgp dc = 0.499
-alter vout dc = 0.499
-op
-if abs(v(restore_gp)) > 1e-9
-  set opbad = 1
-end
+dc vgp 0.5 0.25 -1m
 let igp = i(vgp)
 let ign = i(vgn)
-set igpm1 = "$&igp"
-set ignm1 = "$&ign"
+let sweep = v(gp)
+if abs(sweep[250] - 0.25) > 1e-6
+  set opbad = 1
+end
+let point = igp[10]
+set igpm1 = "$&point"
+let point = ign[10]
+set ignm1 = "$&point"
+let point = igp[250]
+set igpm250 = "$&point"
+let point = ign[250]
+set ignm250 = "$&point"
 
-alter vgp dc = 0.501
-alter vout dc = 0.501
-op
-if abs(v(restore_gp)) > 1e-9
-  set opbad = 1
-end
+dc vgp 0.5 0.75 1m
 let igp = i(vgp)
 let ign = i(vgn)
-set igpp1 = "$&igp"
-set ignp1 = "$&ign"
-
-alter vgp dc = 0.25
-alter vout dc = 0.25
-op
-if abs(v(restore_gp)) > 1e-9
+let sweep = v(gp)
+if abs(sweep[250] - 0.75) > 1e-6
   set opbad = 1
 end
-let igp = i(vgp)
-let ign = i(vgn)
-set igpm250 = "$&igp"
-set ignm250 = "$&ign"
-echo op check: gp $&v(gp) V out $&v(out) V gn $&v(gn) V vref $&v(vref) V restore $&v(restore_gp) V
-
-alter vgp dc = 0.75
-alter vout dc = 0.75
-op
-if abs(v(restore_gp)) > 1e-9
-  set opbad = 1
-end
-let igp = i(vgp)
-let ign = i(vgn)
-set igpp250 = "$&igp"
-set ignp250 = "$&ign"
-echo op check: gp $&v(gp) V out $&v(out) V gn $&v(gn) V
-echo op check: pbias $&v(pbias) V
-echo element currents in A at -1 mV +1 mV -0.25 V +0.25 V
+let point = igp[10]
+set igpp1 = "$&point"
+let point = ign[10]
+set ignp1 = "$&point"
+let point = igp[250]
+set igpp250 = "$&point"
+let point = ign[250]
+set ignp250 = "$&point"
+echo element currents in A at -10 mV +10 mV -0.25 V +0.25 V
 echo gp: $igpm1 $igpp1 $igpm250 $igpp250
 echo gn: $ignm1 $ignp1 $ignm250 $ignp250
 
 * ---------------------------------------------------------------- figures
-* ngspice resolves these currents to about 4e-19 A. A smaller step is taken
-* as 1e-18 A, so the resistance then prints as its lower bound.
+* The resistance is taken over plus and minus 10 mV, where the elements
+* are still linear, because at 0 C the currents at 1 mV are near ngspice's
+* resolution. A step under 1e-18 A is taken as 1e-18 A, so the resistance
+* then prints as its lower bound.
 let dgp = abs($igpp1 - $igpm1)
 if dgp < 1e-18
   echo gp step below the current resolution so the resistance is printed as its lower bound
@@ -115,16 +104,17 @@ if dgn < 1e-18
   echo gn step below the current resolution so the resistance is printed as its lower bound
   let dgn = 1e-18
 end
-let r0gp = 2e-3 / dgp / 1e9
-let r0gn = 2e-3 / dgn / 1e9
+let r0gp = 20e-3 / dgp / 1e9
+let r0gn = 20e-3 / dgn / 1e9
 compose igp250 values $igpm250 $igpp250
 compose ign250 values $ignm250 $ignp250
 let i250gp = 100 * vecmax(abs(igp250)) / 3.14e-12
 let i250gn = 100 * vecmax(abs(ign250)) / 3.14e-12
-let sag = 1e3 * abs($igp0) * 2e-3 / dgp
+let sag = 1e3 * abs($igp0) * 20e-3 / dgp
 
-* A transient fallback leaves charge on the restore nets. No figure is
-* printed then, so the run fails.
+* A transient fallback leaves charge on the restore nets, and a sweep
+* that does not land on vref reads the wrong points. No figure is printed
+* then, so the run fails.
 if $opbad = 0
   echo r0_gp_gohm = $&r0gp
   echo r0_gn_gohm = $&r0gn
@@ -132,7 +122,7 @@ if $opbad = 0
   echo i250_gn_pct = $&i250gn
   echo gp_sag_mv = $&sag
 else
-  echo op check failed: an operating point fell back to a transient one
+  echo op check failed: a transient fallback or a sweep off its points
 end
 .endc
 

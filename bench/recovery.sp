@@ -77,6 +77,9 @@ set num_threads=1
 
 * The step is capped at 50 us, 400 points a mains period, so the record
 * costs minutes rather than tens of minutes a corner.
+* Only the vectors the figures need are kept, to hold the memory of a
+* multi-second record to tens of MB.
+save out vref xch.gp xch.gn restore_gp restore_gn settle_gp settle_gn
 tran 50u 13.25 0 50u uic
 write recovery.raw v(out) v(vref) v(xch.gp) v(xch.gn) v(restore_gp) v(restore_gn) v(settle_gp) v(settle_gn)
 .endc

@@ -175,9 +175,12 @@ xbyp   ap  restore_gp vref vref sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.122 as=0.122 pd=1.42 ps=1.42                 $ bypass of the gp settle element
 xbyn   an  restore_gp vref vref sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.122 as=0.122 pd=1.42 ps=1.42                 $ bypass of the gn settle paths, in restore only
-* Holds an on vref while the gn switch is open, so the open switch never
-* has the output swing across it. It only has to beat the settle element's fA.
+* Hold an and ap on vref while their switch is open, so the open switch
+* never has the output swing across it. They only have to beat the settle
+* elements' fA.
 xclan  an  sgn vref vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+xclap  ap  sgp vref vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * output held on vref, driver off (the output stage's own pin)

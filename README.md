@@ -4,57 +4,106 @@ cowbird-afe is the ECG input channel of a wearable Holter chip on SKY130. It is 
 
 ## 1. Design
 
-Each electrode drives a 20 pF input capacitor, and a 200 fF capacitor closes the loop, so the gain is the ratio of 100 identical MIM units to one. Back-to-back PMOS pseudo-resistors set the DC level of the amplifier inputs, and minimum NMOS restore switches across them settle those nodes after power-up or an electrode step. The amplifier is a two-stage Miller OTA: a weak-inversion lvt PMOS input pair with its well on the tail, split-length lvt NMOS loads, and a compensation capacitor from the output to the split node of the output-side load (indirect compensation). A class-A output stage drives the load, and a constant-gm beta-multiplier with a five-bit trim biases both stages.
+Each electrode drives a 20 pF input capacitor, and a 200 fF capacitor closes the loop, so the gain is the ratio of 100 identical MIM units to one. The amplifier is a two-stage Miller OTA: a weak-inversion lvt PMOS input pair with its well on the tail, split-length lvt NMOS loads, and a compensation capacitor from the output to the split node of the output-side load (indirect compensation). A class-A output stage drives the load, and a constant-gm beta multiplier with a five-bit trim biases both stages. The OTA core is drawn in Magic (`layout/cowbird_ota.tcl`), and every channel bench simulates its extraction.
+
+In normal operation each amplifier input (`gp`, `gn`) is held at its DC level by back-to-back pfet pseudo-resistors and by a hold element of two long nfet stacks whose gates are set from replicas of the bias current. The hold element gives each input about 3 Tohm at every corner, so the inputs sit within 0.2 mV of `vref` even at 0 C, where no zero-biased junction or channel conducts. Each of its stacks carries at most about 16 fA when its own reference is the source, so the output swing cannot drive it further. Every junction that touches an input returns to `vref`.
+
+After power-up or an electrode step the inputs would settle through these paths for minutes, so four control states, driven by the host's logic, restore them. Restore holds `gp`, `gn` and `out` on `vref` with the output driver off. Input settle lets both inputs settle onto matched weak paths to `vref` while `out` is still held, so that both carry the same mains common mode when the loop closes. Output settle closes the loop with a weak path across Cf, so the output baseline converges while the signal passes. Normal leaves the pseudo-resistors and hold elements. Each gate touches one switch diffusion, which the hold element shares, and every settle path sits behind that switch.
 
 ```
  inp --[electrode]--+                  +----------------------------+
-                    |  cowbird_        |  cowbird_ota               |  cowbird_output
+                    |  cowbird_        |  cowbird_ota (drawn)       |  cowbird_output
                     +--feedback---gp---+ inp  lvt PMOS pair,        |
  inn --[electrode]--+  Cin 20p x2  gn--+ inn  well on the tail      +--o1--> NMOS CS --+--> out
                        Cf 200f x2      |      split-length loads    |        PMOS src  |   10 pF
-                       pseudo-R x2     |      Cc to split node <-----------------------+
- vref -----------------+ restore       | pbias ------------------------> PMOS source gate
-                         switches      +--ibias (1.0 uA)------------+
+                       pseudo-R, hold  |      Cc to split node <-----------------------+
+ vref -----------------+ restore and   | pbias ------------------------> PMOS source gate
+ restore_gp/gn --------+ settle paths  +--ibias (1.0 uA)------------+
+ settle_gp/gn ---------+
  code[4:0] --> cowbird_bias: beta multiplier on res_high_po, start-up, 5-bit trim
 ```
+
+The pins of the channel are as follows.
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| `vdd`, `vss` | supply | 1.1 to 1.3 V | Analog supply and ground |
+| `inp`, `inn` | input | electrode | Differential input, through the electrode's own impedance |
+| `vref` | input | 0.5 V | Output and input reference, from the host |
+| `out` | output | 0.25 to 0.75 V | Output into 10 pF |
+| `restore_gp`, `restore_gn`, `settle_gp`, `settle_gn` | input | 0 V or `vdig` | Control states |
+| `code0` to `code4` | input | 0 V or `vdig` | Bias trim; code 16 is the untrimmed default, a higher code gives a larger current |
 
 The blocks and their ports are as follows.
 
 | Cell | Ports | File |
 |---|---|---|
 | `cowbird_bias` | `vdd vss code0 code1 code2 code3 code4 ibias` | `spice/cowbird_bias.spice` |
-| `cowbird_ota` | `vdd vss inp inn o1 out ibias pbias` | `spice/cowbird_ota.spice` |
-| `cowbird_output` | `vdd vss in out pbias` | `spice/cowbird_output.spice` |
-| `cowbird_feedback` | `inp inn gp gn out vref restore vss` | `spice/cowbird_feedback.spice` |
-| `cowbird_channel` | `vdd vss inp inn vref out restore code0 code1 code2 code3 code4` | `spice/cowbird_channel.spice` (top, included by the benches) |
+| `cowbird_ota` | `vdd vss inp inn o1 out ibias pbias` | `spice/cowbird_ota.spice`, `layout/cowbird_ota.tcl` |
+| `cowbird_output` | `vdd vss in out pbias off` | `spice/cowbird_output.spice` |
+| `cowbird_feedback` | `inp inn gp gn out vref restore_gp restore_gn settle_gp settle_gn vdd pbias vss` | `spice/cowbird_feedback.spice` |
+| `cowbird_channel` | `vdd vss inp inn vref out restore_gp restore_gn settle_gp settle_gn code0 code1 code2 code3 code4` | `spice/cowbird_channel.spice` (top, included by the benches) |
 
-Code pins and `restore` take 0 V or the 1.8 V digital supply. Code 16 is the untrimmed default, and a higher code gives a larger current.
+The control pins take these levels in each state. The recovery bench drives them for 4, 1536 and 1024 cycles of 1.024 kHz in restore, input settle and output settle.
+
+| State | `restore_gp` | `restore_gn` | `settle_gp` | `settle_gn` |
+|---|---|---|---|---|
+| Restore | 1 | 1 | 0 | 0 |
+| Input settle | 0 | 1 | 1 | 0 |
+| Output settle | 0 | 0 | 0 | 1 |
+| Normal | 0 | 0 | 0 | 0 |
+
+The channel is specified over these operating conditions.
+
+| Condition | Minimum | Typical | Maximum |
+|---|---|---|---|
+| `vdd` | 1.1 V | 1.2 V | 1.3 V |
+| `vdig` | 1.6 V | 1.8 V | 1.95 V |
+| `vref` | | 0.5 V | |
+| Temperature | 0 C | 27 C | 70 C |
+| Electrode offset | | | 300 mV |
+| Differential input | | | 5 mVpp |
+| Common mode at 50 Hz | | | 100 mVpp |
+| Load | | 10 pF | |
 
 ## 2. Results
 
-The figures below come from `signoff run signoff/cowbird.toml` (schematic netlists with junction areas and estimated wire loads, corners tt, ss, ff, sf and fs, 30 mismatch samples for CMRR). No layout is drawn yet, so no figure is extracted. The worst value over the corners is given.
+The figures below come from `signoff run signoff/cowbird.toml` on this tree (corners tt, ss, ff, sf and fs; 30 mismatch samples at tt where a row says so). The OTA core is simulated from its extracted layout; the bias, output stage and feedback network from their schematics with junction areas and estimated wire loads. The worst value over the corners is given, with the bench that measures it.
 
-| Row | Limit | Worst | Corner | Status |
-|---|---|---|---|---|
-| Gain at 10 Hz | 39.5 to 40.5 dB | 39.79 dB | fs | met |
-| Input-referred noise, 0.5 to 250 Hz | at most 6 uVrms | 2.22 uVrms | ff | met |
-| Upper -3 dB frequency | at least 250 Hz | 13.8 kHz | fs | met |
-| Lower -3 dB frequency | at most 0.5 Hz | 0.49 Hz | ff | met |
-| Loop phase margin | at least 55 deg | 80.6 deg | sf | met |
-| Loop phase margin, restore high | at least 55 deg | 77.0 deg | ff | met |
-| Bias current after a 0 V supply ramp | 0.5 to 2.0 uA | 0.82 uA | ss | met |
-| CMRR at 50 Hz, 30 mismatch samples | at least 50 dB | 83.7 dB | tt | met |
-| Bias current after trim, 1.1 to 1.3 V | 0.95 to 1.05 uA | 0.986 uA | ss | met |
-| Supply current | at most 14 uA | 7.02 uA | tt | met |
-| Tail current lost, 100 mV supply step | at most 2% | 1.32% | sf | met |
-| THD at 0.5 Vpp out | at most 1% | 0.040% | tt | met |
-| Transient gain at 0.5 Vpp out | 39.5 to 40.5 dB | 39.75 dB | fs | met |
-| Noise, stretch | at most 4 uVrms | 2.22 uVrms | ff | met |
-| PSRR at 50 Hz, stretch | at least 60 dB | 89.8 dB | sf | met |
-| Pseudo-resistor (gn) at 0 V, 70 C | at least 2e12 ohm | 1.64e12 ohm | fs | not met |
-| Pseudo-resistor (gn) current at 0.25 V, 70 C | at most 1% of Cf's | 2.75% | fs | not met |
+| Row | Limit | Worst | Corner | Bench | Status |
+|---|---|---|---|---|---|
+| Gain at 10 Hz | 39.5 to 40.5 dB | 39.75 dB | fs | `ac` | met |
+| Input-referred noise, 0.5 to 250 Hz, gate junctions counted | at most 6 uVrms | 5.08 uVrms | ff | `noise` | met |
+| Upper -3 dB frequency | at least 250 Hz | 12.8 kHz | fs | `ac` | met |
+| Lower -3 dB frequency | at most 0.5 Hz | 0.28 Hz | sf | `ac` | met |
+| Loop phase margin, normal and output settle | at least 55 deg | 82.3 deg | sf | `loop` | met |
+| Bias current after a 0 V supply ramp | 0.5 to 2.0 uA | 0.82 uA | ss | `startup` | met |
+| CMRR at 50 Hz, 30 mismatch samples at tt | at least 50 dB | 56.4 dB | tt | `cmrr` | met |
+| CMRR at 50 Hz without mismatch | at least 50 dB | 59.9 dB | fs | `cmrr` | met |
+| Bias current after trim, 1.1 to 1.3 V | 0.95 to 1.05 uA | 0.986 uA | ss | `trim` | met |
+| Supply current | at most 14 uA | 7.04 uA | tt | `supply` | met |
+| Tail current lost, 100 mV supply step | at most 2% | 1.33% | sf | `headroom` | met |
+| THD at 0.5 Vpp out | at most 1% | 0.054% | tt | `channel` | met |
+| Transient gain at 0.5 Vpp out | 39.5 to 40.5 dB | 39.73 dB | fs | `channel` | met |
+| Mains products at 30 and 70 Hz | at most 1% | 0.42% | fs | `channel` | met |
+| DC window margins, nominal and 30 samples | at least 0 mV | 13.3 mV | sf | `window` | met |
+| Gate pull in the normal state | at most 2 mV | 0.11 mV | fs | `pseudores` | met |
+| gn pseudo-resistor at 0 V and at 0.25 V | at least 2e12 ohm, at most 1% | met | all | `pseudores` | met |
+| gp pseudo-resistor at 0 V | at least 2e12 ohm | 8.5e10 ohm | fs | `pseudores` | not met |
+| gp pseudo-resistor current at 0.25 V | at most 1% | 9600% | fs | `pseudores` | not met |
+| gp, gn and out from vref 1 ms into restore | at most 1 mV | 0.36 mV | fs | `recovery` | met |
+| gp from vref at the end of input settle | at most 5 mV | 8.5 mV | fs | `recovery` | not met |
+| Output baseline after power-up | at most 10 mV | 238 mV | ff | `recovery` | not met |
+| Output baseline after a release or an electrode step | at most 25 mV | 243 mV | ff | `recovery` | not met |
+| Output swing after output settle, no clipping | at least 95% | 96.9% | fs | `recovery` | met |
+| Input settle time constant | 0.3 to 0.9 s | 0.20 s | ff | `settle` | not met |
+| Output settle time constant | 0.15 to 0.9 s | 0.17 s | tt | `settle` | met |
+| Output offset after power-up, 30 samples at tt | within 25 mV | 164 mV | tt | `offset` | not met |
+| OTA open-loop gain, extracted | at least 71 dB | 74.1 dB | fs | `ota_open` | met |
+| Noise, stretch | at most 4 uVrms | 5.08 uVrms | ff | `noise` | not met (printed only) |
+| PSRR at 50 Hz, stretch | at least 60 dB | 69.0 dB | sf | `psrr` | met |
 
-Rows judged on the extracted OTA core (gain, noise, phase margin) are met on the schematic only. The `.noise` figures leave out junction shot noise, which is estimated to add up to about 4 uVrms at 70 C (design notes, section 3). The `gp` element's rows are listed in `signoff/pending` with their reason. The model, the control logic and its flow, the OTA layout, the recovery bench and the datasheet are not built yet. Everything that is not met or not built is listed, with its reason, in `signoff/pending`.
+The model, the control logic and its flow, the budget and the datasheet are not built yet. Every row that is not met, and every part that is not built, is listed with its reason in `signoff/pending`. The design notes record the three attempts behind each recovery row.
 
 ## 3. Use
 
@@ -62,12 +111,12 @@ Two commands set up and check the project on a fresh machine:
 
 ```
 make tb CORNER=ss TEMP=0     # every bench at one corner (TEMP is optional)
-make check                   # short tests, signoff run, and the pending list
+make check                   # short tests, signoff run on each configuration, and the pending list
 ```
 
-`make trim CORNER=ff` runs the trim search and records the untrimmed and trimmed current in `runs/`. `make test` runs the short tests alone. `make layout`, `pex`, `budget`, `ecg` and `datasheet` stop with a message naming their pending row.
+`make trim CORNER=ff` runs the trim search at 27 C and records the untrimmed and trimmed current in `runs/`. `make layout` draws the OTA core and signs it off (DRC, LVS, extraction, its open-loop row and its planted fault), and `make pex` runs the benches on the extracted core. `make test` runs the short tests alone. `make budget`, `ecg` and `datasheet` stop with a message naming their pending entry.
 
-The project needs ngspice 45, the SKY130 PDK under `$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the sign-off command that judges every row of the specification (`signoff help`). Only a run whose last line reads SIGNOFF PASS is signed off. The present state ends in SIGNOFF OPEN, with the open items in `signoff/pending`.
+The project needs ngspice 45, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, Python 3.11 or later with NumPy and pytest (`.ci/run` makes a virtual environment under `build/`), and `signoff`, the sign-off command that judges every row of the specification (`signoff help`). Only a run whose last line reads SIGNOFF PASS is signed off. The present state ends in SIGNOFF OPEN, with the open items in `signoff/pending`. A run leaves its figures in `build/signoff/cowbird/spec/table.md` and `values.csv`, and each bench's deck and log beside them.
 
 ## 4. Files
 
@@ -75,7 +124,9 @@ The project needs ngspice 45, the SKY130 PDK under `$PDK_ROOT`, Python 3 with Nu
 |---|---|
 | `spice/` | One hand-written subcircuit a block |
 | `bench/` | ngspice testbenches, one a bench |
-| `cowbird/` | Python: raw-file reader, noise integration, channel spectrum, trim search |
+| `layout/` | Magic script of the OTA core, and the script that draws its PNG |
+| `cowbird/` | Python: raw-file reader, noise integration, channel spectrum, recovery figures, trim search |
 | `tests/` | Short tests, `cases/` written here, `faults/` planted faults |
-| `signoff/` | Configuration, the copied limits, `pending` |
-| `doc/` | Design review table and design notes |
+| `signoff/` | Configurations, the copied limits, `pending` |
+| `runs/` | Records of runs made by hand outside CI (corner crossings, trim) |
+| `doc/` | Design review table, design notes, layout plot |
