@@ -151,7 +151,7 @@ xprn   gn out  vref vss cowbird_feedback_pr
 * vref, the outer one set from the outer terminal in a p-well there. Each
 * stack carries at most 16 fA when its own reference is the source, so the
 * output swing cannot drive the element further, and near 0 V it is about
-* 3 Tohm at every corner. Its gate-side unit shares the switch's drain
+* 3 Tohm at tt. Its gate-side unit shares the switch's drain
 * diffusion, so the gate still touches one n+ diffusion.
 xhpa   gp  hp   hhv  vref cowbird_feedback_stack16 drain_area=0 drain_perim=0
 xhpb   hp  vref hhv  vref cowbird_feedback_stack16

@@ -6,7 +6,7 @@ cowbird-afe is the ECG input channel of a wearable Holter chip on SKY130. It is 
 
 Each electrode drives a 20 pF input capacitor, and a 200 fF capacitor closes the loop, so the gain is the ratio of 100 identical MIM units to one. The amplifier is a two-stage Miller OTA: a weak-inversion lvt PMOS input pair with its well on the tail, split-length lvt NMOS loads, and a compensation capacitor from the output to the split node of the output-side load (indirect compensation). A class-A output stage drives the load, and a constant-gm beta multiplier with a five-bit trim biases both stages. The OTA core is drawn in Magic (`layout/cowbird_ota.tcl`), and every channel bench simulates its extraction.
 
-In normal operation each amplifier input (`gp`, `gn`) is held at its DC level by back-to-back pfet pseudo-resistors and by a hold element of two long nfet stacks whose gates are set from replicas of the bias current. The hold element gives each input about 3 Tohm at every corner, so the inputs sit within 0.2 mV of `vref` even at 0 C, where no zero-biased junction or channel conducts. Each of its stacks carries at most about 16 fA when its own reference is the source, so the output swing cannot drive it further. Every junction that touches an input returns to `vref`.
+In normal operation each amplifier input (`gp`, `gn`) is held at its DC level by back-to-back pfet pseudo-resistors and by a hold element of two long nfet stacks whose gates are set from replicas of the bias current. The hold element gives each input 3 to 11 Tohm near 0 V (about 40 Tohm at ff), so the inputs sit within 0.2 mV of `vref` even at 0 C, where no zero-biased junction or channel conducts. Each of its stacks carries at most about 16 fA when its own reference is the source, so the output swing cannot drive it further. Every junction that touches an input returns to `vref`.
 
 After power-up or an electrode step the inputs would settle through these paths for minutes, so four control states, driven by the host's logic, restore them. Restore holds `gp`, `gn` and `out` on `vref` with the output driver off. Input settle lets both inputs settle onto matched weak paths to `vref` while `out` is still held, so that both carry the same mains common mode when the loop closes. Output settle closes the loop with a weak path across Cf, so the output baseline converges while the signal passes. Normal leaves the pseudo-resistors and hold elements. Each gate touches one switch diffusion, which the hold element shares, and every settle path sits behind that switch.
 
@@ -68,18 +68,18 @@ The channel is specified over these operating conditions.
 
 ## 2. Results
 
-The figures below come from `signoff run signoff/cowbird.toml` on this tree (corners tt, ss, ff, sf and fs; 30 mismatch samples at tt where a row says so). The OTA core is simulated from its extracted layout; the bias, output stage and feedback network from their schematics with junction areas and estimated wire loads. The worst value over the corners is given, with the bench that measures it.
+The figures below come from `signoff run signoff/cowbird.toml` as `.ci/run` ran it in a fresh clone of this tree (corners tt, ss, ff, sf and fs; 30 mismatch samples at tt where a row says so). The OTA core is simulated from its extracted layout; the bias, output stage and feedback network from their schematics with junction areas and estimated wire loads. The worst value over the corners is given, with the bench that measures it.
 
 | Row | Limit | Worst | Corner | Bench | Status |
 |---|---|---|---|---|---|
 | Gain at 10 Hz | 39.5 to 40.5 dB | 39.75 dB | fs | `ac` | met |
 | Input-referred noise, 0.5 to 250 Hz, gate junctions counted | at most 6 uVrms | 5.08 uVrms | ff | `noise` | met |
 | Upper -3 dB frequency | at least 250 Hz | 12.8 kHz | fs | `ac` | met |
-| Lower -3 dB frequency | at most 0.5 Hz | 0.28 Hz | sf | `ac` | met |
+| Lower -3 dB frequency | at most 0.5 Hz | 0.27 Hz | sf | `ac` | met |
 | Loop phase margin, normal and output settle | at least 55 deg | 82.3 deg | sf | `loop` | met |
 | Bias current after a 0 V supply ramp | 0.5 to 2.0 uA | 0.82 uA | ss | `startup` | met |
-| CMRR at 50 Hz, 30 mismatch samples at tt | at least 50 dB | 56.4 dB | tt | `cmrr` | met |
-| CMRR at 50 Hz without mismatch | at least 50 dB | 59.9 dB | fs | `cmrr` | met |
+| CMRR at 50 Hz, 30 mismatch samples at tt | at least 50 dB | 56.3 dB | tt | `cmrr` | met |
+| CMRR at 50 Hz without mismatch | at least 50 dB | 58.9 dB | sf | `cmrr` | met |
 | Bias current after trim, 1.1 to 1.3 V | 0.95 to 1.05 uA | 0.986 uA | ss | `trim` | met |
 | Supply current | at most 14 uA | 7.04 uA | tt | `supply` | met |
 | Tail current lost, 100 mV supply step | at most 2% | 1.33% | sf | `headroom` | met |
@@ -91,14 +91,14 @@ The figures below come from `signoff run signoff/cowbird.toml` on this tree (cor
 | gn pseudo-resistor at 0 V and at 0.25 V | at least 2e12 ohm, at most 1% | met | all | `pseudores` | met |
 | gp pseudo-resistor at 0 V | at least 2e12 ohm | 8.5e10 ohm | fs | `pseudores` | not met |
 | gp pseudo-resistor current at 0.25 V | at most 1% | 9600% | fs | `pseudores` | not met |
-| gp, gn and out from vref 1 ms into restore | at most 1 mV | 0.36 mV | fs | `recovery` | met |
-| gp from vref at the end of input settle | at most 5 mV | 8.5 mV | fs | `recovery` | not met |
-| Output baseline after power-up | at most 10 mV | 238 mV | ff | `recovery` | not met |
-| Output baseline after a release or an electrode step | at most 25 mV | 243 mV | ff | `recovery` | not met |
-| Output swing after output settle, no clipping | at least 95% | 96.9% | fs | `recovery` | met |
+| gp, gn and out from vref 1 ms into restore | at most 1 mV | 0.37 mV | fs | `recovery` | met |
+| gp from vref at the end of input settle | at most 5 mV | 8.4 mV | fs | `recovery` | not met |
+| Output baseline after power-up | at most 10 mV | 184 mV | ff | `recovery` | not met |
+| Output baseline after a release or an electrode step | at most 25 mV | 191 mV | ff | `recovery` | not met |
+| Output swing after output settle, no clipping | at least 95% | 97.0% | fs | `recovery` | met |
 | Input settle time constant | 0.3 to 0.9 s | 0.20 s | ff | `settle` | not met |
 | Output settle time constant | 0.15 to 0.9 s | 0.17 s | tt | `settle` | met |
-| Output offset after power-up, 30 samples at tt | within 25 mV | 164 mV | tt | `offset` | not met |
+| Output offset after power-up, 30 samples at tt | within 25 mV | 99 mV | tt | `offset` | not met |
 | OTA open-loop gain, extracted | at least 71 dB | 74.1 dB | fs | `ota_open` | met |
 | Noise, stretch | at most 4 uVrms | 5.08 uVrms | ff | `noise` | not met (printed only) |
 | PSRR at 50 Hz, stretch | at least 60 dB | 69.0 dB | sf | `psrr` | met |

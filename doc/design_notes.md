@@ -50,7 +50,7 @@ Attempt 2 failed because gmin across the inner well's substrate diode pulls that
 
 **gmin pulled the gates at 0 C.** At 0 C ngspice's gmin (1e-15 S) across the gate-side pseudo-resistor's well-to-substrate junction outweighed every real path and held both gates about 100 mV under `vref` in the AC benches. The gate-side pfet now sits in a well on `vref`, and the switch in a p-well on `vref`, so every junction that touches a gate, and every gmin across one, returns to `vref`. The gates sit within 0.15 mV of `vref` at all five corners (gate check in every deck).
 
-**No DC path from gn to the output at 0 C.** With that well on `vref` the pseudo-resistor's junctions no longer reach `out`, and at sf the operating point put `out` at 0.21 V for 42 uV of difference between the gates (ac bench). Neither pfet threshold can make a zero-biased channel carry this at both ends of the range: the lvt pfet leaks 12 to 38 pA a 0.55/20 unit at 70 C with no gate drive, and the plain pfet carries under 0.1 pA with 0.5 V of drive at 0 C (unit sweeps at each corner). Each gate therefore has a hold element of two 16-unit nfet stacks, set from replicas of the bias current with the gate above the source, about 3 Tohm at every corner. Each stack carries at most about 16 fA when its own reference is the source, so the output swing cannot drive it further. The gn element's r0 and 0.25 V figures now hold at every corner (pseudores bench).
+**No DC path from gn to the output at 0 C.** With that well on `vref` the pseudo-resistor's junctions no longer reach `out`, and at sf the operating point put `out` at 0.21 V for 42 uV of difference between the gates (ac bench). Neither pfet threshold can make a zero-biased channel carry this at both ends of the range: the lvt pfet leaks 12 to 38 pA a 0.55/20 unit at 70 C with no gate drive, and the plain pfet carries under 0.1 pA with 0.5 V of drive at 0 C (unit sweeps at each corner). Each gate therefore has a hold element of two 16-unit nfet stacks, set from replicas of the bias current with the gate above the source, about 3 Tohm at tt. Each stack carries at most about 16 fA when its own reference is the source, so the output swing cannot drive it further. The gn element's r0 and 0.25 V figures now hold at every corner (pseudores bench).
 
 **A well diode broke the operating point.** With the p-well on `out` modelled by the kit's `pw2dn` diode to a deep n-well on `vdd`, the operating point converged to `out` at 58 mV with 1.5 uA entering `out` and no element carrying it (ac bench, tt; the same with a `pd2nw` diode there). Adding 0 V probes in series moved it to the right solution. The deep n-well under that p-well is now tied to `out`, and no junction runs from `out` to `vdd`.
 
@@ -72,7 +72,9 @@ The recovery rows were tried three times (recovery bench, five corners, each row
 | 2 | `gn` on a matched input settle path, 10 um output switch | 0.36 | 7.9 | 436 | 37 | rail at ff and fs |
 | 3 | twin of the output settle element at `gp` | 0.37 | 8.6 | 104 | 97 | kept |
 
-Attempt 1 was run on a three-second record at each corner; attempts 2 and 3 on the full five-event bench. The input settle element's offset comes from its pfet half: in a well on `vref` the fast lvt corner leaks more than the unit current, and in a well on `vdd` its reverse-biased junctions feed about 0.1 pA into the stack at 70 C. The time constants were tuned twice on the `settle` bench:
+Attempt 1 was run on a three-second record at each corner; attempts 2 and 3 on the full five-event bench with the schematic OTA. On the extracted OTA core the network of attempt 3 reads worse, 67 to 243 mV of baseline error, and 68 to 191 mV once `ap` got its clamp (signoff runs of the whole configuration, the second from `.ci/run` in a fresh clone).
+
+The output offset after power-up over 30 mismatch samples at tt (offset bench, limit 25 mV) was run on three successive networks, none changed for this row alone: 45 mV worst (sigma 7.5 mV) with the schematic OTA and no output settle twin at `gp`, 164 mV with the twin and the extracted OTA, 99 mV with the clamp on `ap`. The two stacks of the output settle element take their bias from separate single-unit mirrors, and their mismatch sets a DC current across Cf during output settle. The input settle element's offset comes from its pfet half: in a well on `vref` the fast lvt corner leaks more than the unit current, and in a well on `vdd` its reverse-biased junctions feed about 0.1 pA into the stack at 70 C. The time constants were tuned twice on the `settle` bench:
 
 | Attempt | Elements | tau_gp_s | tau_out_s |
 |---|---|---|---|
@@ -81,6 +83,8 @@ Attempt 1 was run on a three-second record at each corner; attempts 2 and 3 on t
 | 3 | 12-unit input and output settle stacks | 0.20 to 0.95 | 0.17 to 1.20 |
 
 The spread comes from the replicas: their drain junctions leak at 70 C, which weakens the output settle element there, and the lvt pfet mirror of 0.55/20 copies pbias with a ratio that moves about three times across the corners.
+
+**A weakly held settle node at ss.** With the output settle twin in place, `ap` was held in the normal state only by that twin's fA, and one of the element bench's operating points at ss fell back to a transient one. A clamp like the one on `an` now holds `ap` on `vref` while its switch is open. The element bench also sweeps gp in 1 mV steps from vref outward, so each point starts from its neighbour, and takes the resistance over plus and minus 10 mV, because at 0 C the currents at 1 mV lie near ngspice's resolution.
 
 **Junction noise counted.** With generators sized from replicas of the gate junctions, the noise reads 5.07 uVrms at ff and 4.13 at fs, against 1.84 and 1.75 from `.noise` alone (noise bench). The switch and the hold element share one n+ diffusion at each gate, which keeps the total under 6 uVrms.
 
