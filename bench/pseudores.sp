@@ -62,9 +62,9 @@ if abs(sweep[250] - 0.25) > 1e-6
   set opbad = 1
 end
 let point = igp[10]
-set igpm1 = "$&point"
+set igpm10 = "$&point"
 let point = ign[10]
-set ignm1 = "$&point"
+set ignm10 = "$&point"
 let point = igp[250]
 set igpm250 = "$&point"
 let point = ign[250]
@@ -78,28 +78,28 @@ if abs(sweep[250] - 0.75) > 1e-6
   set opbad = 1
 end
 let point = igp[10]
-set igpp1 = "$&point"
+set igpp10 = "$&point"
 let point = ign[10]
-set ignp1 = "$&point"
+set ignp10 = "$&point"
 let point = igp[250]
 set igpp250 = "$&point"
 let point = ign[250]
 set ignp250 = "$&point"
 echo element currents in A at -10 mV +10 mV -0.25 V +0.25 V
-echo gp: $igpm1 $igpp1 $igpm250 $igpp250
-echo gn: $ignm1 $ignp1 $ignm250 $ignp250
+echo gp: $igpm10 $igpp10 $igpm250 $igpp250
+echo gn: $ignm10 $ignp10 $ignm250 $ignp250
 
 * ---------------------------------------------------------------- figures
 * The resistance is taken over plus and minus 10 mV, where the elements
 * are still linear, because at 0 C the currents at 1 mV are near ngspice's
 * resolution. A step under 1e-18 A is taken as 1e-18 A, so the resistance
 * then prints as its lower bound.
-let dgp = abs($igpp1 - $igpm1)
+let dgp = abs($igpp10 - $igpm10)
 if dgp < 1e-18
   echo gp step below the current resolution so the resistance is printed as its lower bound
   let dgp = 1e-18
 end
-let dgn = abs($ignp1 - $ignm1)
+let dgn = abs($ignp10 - $ignm10)
 if dgn < 1e-18
   echo gn step below the current resolution so the resistance is printed as its lower bound
   let dgn = 1e-18
@@ -113,7 +113,7 @@ let i250gn = 100 * vecmax(abs(ign250)) / 3.14e-12
 let sag = 1e3 * abs($igp0) * 20e-3 / dgp
 
 * A transient fallback leaves charge on the restore nets, and a sweep
-* that does not land on vref reads the wrong points. No figure is printed
+* that stops short of its end reads the wrong points. No figure is printed
 * then, so the run fails.
 if $opbad = 0
   echo r0_gp_gohm = $&r0gp
