@@ -12,11 +12,12 @@ VENV    := build/venv
 PYTHON  ?= python3
 
 BENCHES := ac noise loop startup cmrr psrr supply headroom channel window pseudores \
-           settle offset recovery trim
+           settle offset recovery cosim trim model logic flow
 
 AT      := $(if $(TEMP),--at temp=$(TEMP),)
 RUN     := $(CORNER)$(if $(TEMP),_$(TEMP)C,)
 RECORD  := runs/trim_$(RUN).txt
+LOGIC   := build/rtl/cowbird_control.vvp
 
 # A failing signoff must fail its recipe, also through tee
 SHELL       := /bin/bash
@@ -28,13 +29,13 @@ ifneq ($(wildcard $(VENV)/bin/python3),)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 endif
 
-.PHONY: tb trim test check signoff pending layout pex budget ecg datasheet
+.PHONY: tb trim test check signoff pending layout pex budget ecg datasheet flow
 
 # ---------------------------------------------------------------- benches
 
 # The trim row is specified at 27 C, so a TEMP run leaves trim to a run of
 # its own at the row's temperature. Both runs are made before a failure stops make.
-tb:
+tb: $(LOGIC)
 	status=0; \
 	signoff sim $(CONFIG) $(if $(TEMP),$(filter-out trim,$(BENCHES)),$(BENCHES)) \
 	  --corner $(CORNER) $(AT) -j $(JOBS) --out build/tb/$(RUN) || status=1; \
@@ -43,11 +44,23 @@ tb:
 	exit $$status
 
 # A failed run leaves the previous record in place
-trim:
+trim: $(LOGIC)
 	mkdir -p runs
 	signoff sim $(CONFIG) trim --corner $(CORNER) $(AT) -j $(JOBS) --out build/trim/$(RUN) \
 	  | tee $(RECORD).part || { rm -f $(RECORD).part; exit 1; }
 	mv $(RECORD).part $(RECORD)
+
+# ---------------------------------------------------------------- logic
+
+# The cosim bench loads the compiled logic into ngspice through d_cosim,
+# so every target that runs a bench builds it first.
+$(LOGIC): rtl/cowbird_control.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+# The control logic through the OpenROAD flow, in build/flow/spec/flow/tt
+flow:
+	signoff sim $(CONFIG) flow --corner tt --out build/flow
 
 # ---------------------------------------------------------------- tests and sign-off
 
@@ -61,7 +74,7 @@ build/gds/%.gds: layout/%.tcl
 	$(MAGIC) $<
 
 # Every configuration is run, and the target fails after the last if any failed
-signoff: $(GDS)
+signoff: $(GDS) $(LOGIC)
 	status=0; \
 	for config in $(CONFIGS); do \
 	  signoff run $$config -j $(JOBS) || status=1; \
@@ -86,7 +99,7 @@ check: test
 OTA_CONFIG := signoff/cowbird_ota.toml
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout:
+layout: $(LOGIC)
 	$(MAGIC) layout/cowbird_ota.tcl
 	signoff run $(OTA_CONFIG) -j $(JOBS)
 
@@ -95,16 +108,37 @@ pex: layout
 	signoff sim $(OTA_CONFIG) ota_open --corner $(CORNER) $(AT) --out build/pex/ota_open/$(CORNER)
 	signoff sim $(CONFIG) ac noise loop --corner $(CORNER) $(AT) -j $(JOBS) --out build/pex/$(CORNER)
 
-# ---------------------------------------------------------------- not built yet
+# ---------------------------------------------------------------- reports
 
-budget:
-	@echo "make budget: the error and noise budget report is not written yet (pending: budget)" >&2
-	@false
+RUN_DIR        := build/signoff/cowbird
+OTA_RUN_DIR    := build/signoff/cowbird_ota
+BUDGET_BENCHES := ac noise cmrr supply startup model
+BUDGET_CORNERS := tt ss ff sf fs
+ECG_RECORD     := runs/ecg_tt.txt
 
-ecg:
-	@echo "make ecg: the Verilog-A model is not built yet (pending: model, cowbird:spec:model_noise)" >&2
-	@false
+# The last sign-off run serves where there is one; otherwise the budget's
+# own benches are run at every corner first.
+budget: $(GDS)
+	if [ -f $(RUN_DIR)/spec/values.csv ]; then \
+	  $(PYTHON) -m cowbird.budget $(RUN_DIR); \
+	else \
+	  for corner in $(BUDGET_CORNERS); do \
+	    signoff sim $(CONFIG) $(BUDGET_BENCHES) --corner $$corner -j $(JOBS) \
+	      --out build/budget/$$corner; \
+	  done; \
+	  $(PYTHON) -m cowbird.budget $(addprefix build/budget/,$(BUDGET_CORNERS)); \
+	fi
 
 datasheet:
-	@echo "make datasheet: the datasheet generator is not written yet (pending: datasheet)" >&2
-	@false
+	[ -f $(RUN_DIR)/report.json ] || $(MAKE) --no-print-directory signoff
+	[ -f $(ECG_RECORD) ] || $(MAKE) --no-print-directory ecg CORNER=tt
+	$(PYTHON) -m cowbird.datasheet $(RUN_DIR) $(OTA_RUN_DIR) $(ECG_RECORD)
+
+# The model bench fits this corner's card, then the ECG record runs on the
+# model. A failed run leaves the previous record in place.
+ecg:
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/ecg/$(CORNER)
+	mkdir -p runs
+	$(PYTHON) -m cowbird.ecg build/ecg/$(CORNER) $(CORNER) doc/ecg.png \
+	  | tee runs/ecg_$(CORNER).txt.part || { rm -f runs/ecg_$(CORNER).txt.part; exit 1; }
+	mv runs/ecg_$(CORNER).txt.part runs/ecg_$(CORNER).txt

@@ -56,6 +56,7 @@ if abs(gp_mv) > 2 or abs(gn_mv) > 2
 end
 
 ac dec 20 1e-5 100k
+write ac.raw v(out) v(sigp) v(sign)
 let gain = db(v(out)/(v(sigp)-v(sign)))
 meas ac gain_db find gain at=10
 let edge = gain_db - 3

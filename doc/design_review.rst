@@ -45,12 +45,12 @@ The plan was reviewed by hand calculation before design work, and again after ea
      - The input nodes take hours to settle after power-up or an electrode step.
      - serious
      - Four control states (restore, input settle, output settle, normal) with a switch, bypass and settle path at each gate.
-     - ``recovery`` bench and its rows; ``settle`` bench for the time constants. The logic that drives the pins is pending.
+     - ``recovery`` bench and its rows; ``settle`` bench for the time constants; ``cosim`` bench runs the power-up with ``cowbird_control`` driving the pins (row ``powerup_error``).
    * - 7
      - A model with an implied 1/f slope misses the 20% noise agreement.
      - serious
      - The noise integration is exact for any power-law segment, and its test uses exponent 1.2.
-     - ``tests/test_noise.py``; the model fit is pending.
+     - ``tests/test_noise.py``; ``tests/test_model.py`` recovers a fitted exponent of 1.2; ``model`` bench fits the exponent at every corner (row ``model_noise``).
    * - 8
      - The pseudo-resistor noise term was stated twice too large.
      - minor
@@ -139,8 +139,8 @@ The restore plan of the first cut was read against the specification, without si
    * - P4
      - The restore pulse after reset can end before ``vdd`` is up, leaving ``out`` at a rail for hours.
      - serious
-     - Restore is held through reset and the supply ramp. The logic that enforces it is not built yet.
-     - ``recovery`` bench power-up event (rows ``restore_error``, ``powerup_error``); the logic is pending.
+     - Restore is held through reset and the supply ramp. ``cowbird_control`` asserts restore asynchronously with ``rst_n`` and releases it on the clock, and the datasheet requires ``rst_n`` low until ``vdd``, ``vref`` and the bias have settled.
+     - ``logic`` bench (reset cases, row ``logic_reset``); ``cosim`` bench power-up with the logic in the loop (row ``powerup_error``); ``recovery`` power-up event (row ``restore_error``).
    * - P5
      - No row holds the 0.5 Hz lower band edge.
      - serious

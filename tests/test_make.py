@@ -6,6 +6,7 @@
 import os
 import re
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -26,6 +27,18 @@ esac
 exit "${FAKE_STATUS:-0}"
 """
 
+# writes its arguments into the file named by -o
+FAKE_IVERILOG = """\
+#!/bin/sh
+out=""
+previous=""
+for argument in "$@"; do
+  [ "$previous" = "-o" ] && out="$argument"
+  previous="$argument"
+done
+echo "$*" > "$out"
+"""
+
 
 @pytest.fixture
 def project(tmp_path):
@@ -34,8 +47,12 @@ def project(tmp_path):
     fake = tools / "signoff"
     fake.write_text(FAKE_SIGNOFF)
     fake.chmod(0o755)
+    iverilog = tools / "iverilog"
+    iverilog.write_text(FAKE_IVERILOG)
+    iverilog.chmod(0o755)
     work = tmp_path / "work"
-    work.mkdir()
+    (work / "rtl").mkdir(parents=True)
+    (work / "rtl" / "cowbird_control.sv").write_text("module cowbird_control; endmodule\n")
     return work
 
 
@@ -46,8 +63,10 @@ def clean_environment():
     return environment
 
 
-def make(work, *arguments, status=0, fail="none"):
+def make(work, *arguments, status=0, fail="none", extra=None):
     environment = clean_environment()
+    environment["PYTHON"] = sys.executable
+    environment.update(extra or {})
     environment["PATH"] = f"{work.parent / 'bin'}:{environment['PATH']}"
     environment["FAKE_LOG"] = str(work / "calls.log")
     environment["FAKE_STATUS"] = str(status)
@@ -109,6 +128,21 @@ def test_tb_without_temperature_is_one_run(project):
     assert " trim " in run and "--at" not in run
 
 
+def test_tb_builds_the_logic_first(project):
+    result = make(project, "tb", "CORNER=tt")
+    assert result.returncode == 0, result.stderr
+    logic = project / "build" / "rtl" / "cowbird_control.vvp"
+    assert logic.read_text().split() == ["-g2012", "-o", "build/rtl/cowbird_control.vvp",
+                                         "rtl/cowbird_control.sv"]
+
+
+def test_signoff_builds_the_logic_first(project):
+    (project / "signoff").mkdir()
+    (project / "signoff" / "b.toml").write_text("")
+    assert make(project, "signoff").returncode == 0
+    assert (project / "build" / "rtl" / "cowbird_control.vvp").is_file()
+
+
 def test_tb_failure(project):
     assert make(project, "tb", "CORNER=ss", "TEMP=0", status=2).returncode != 0
 
@@ -139,24 +173,46 @@ def test_signoff_passes_when_all_pass(project):
     assert calls(project) == ["run signoff/b.toml -j 2"]
 
 
-# ---------------------------------------------------------------- not built yet
+# ---------------------------------------------------------------- budget
 
-def pending_keys():
-    keys = set()
-    for line in PENDING.read_text().splitlines():
-        if line.strip() and not line.startswith("#"):
-            keys.add(line.split()[0])
-    return keys
-
-
-@pytest.mark.parametrize("target", ["budget", "ecg", "datasheet"])
-def test_unbuilt_target_names_pending_entry(project, target):
-    result = make(project, target)
+def test_budget_runs_its_benches_where_no_run_exists(project):
+    environment_root = {"PYTHONPATH": str(ROOT)}
+    result = make(project, "budget", extra=environment_root)
     assert result.returncode != 0
-    match = re.search(r"\(pending: ([^)]*)\)", result.stderr)
-    assert match, result.stderr
-    named = [key.strip() for key in match.group(1).split(",")]
-    assert named and set(named) <= pending_keys()
+    assert "budget failed" in result.stderr and "values.csv is missing" in result.stderr
+    runs = calls(project)
+    corners = [run.split("--corner ")[1].split()[0] for run in runs]
+    assert corners == ["tt", "ss", "ff", "sf", "fs"]
+    assert all(run.startswith("sim signoff/cowbird.toml ") and " model " in run for run in runs)
+
+
+def test_budget_reads_the_last_run(project):
+    (project / "build" / "signoff" / "cowbird" / "spec").mkdir(parents=True)
+    (project / "build" / "signoff" / "cowbird" / "spec" / "values.csv").write_text("garbled\n")
+    result = make(project, "budget", extra={"PYTHONPATH": str(ROOT)})
+    assert result.returncode != 0
+    assert "budget failed" in result.stderr and "columns" in result.stderr
+    assert not (project / "calls.log").exists()
+
+
+# ---------------------------------------------------------------- ecg
+
+def test_ecg_fits_the_model_at_the_corner_first(project):
+    result = make(project, "ecg", "CORNER=ff", extra={"PYTHONPATH": str(ROOT)})
+    assert result.returncode != 0
+    assert calls(project) == ["sim signoff/cowbird.toml model --corner ff --out build/ecg/ff"]
+    assert "ecg failed" in result.stderr and "missing file" in result.stderr
+    assert not (project / "runs" / "ecg_ff.txt").exists()
+    assert not (project / "runs" / "ecg_ff.txt.part").exists()
+
+
+def test_ecg_stops_when_the_model_bench_fails(project):
+    (project / "runs").mkdir()
+    (project / "runs" / "ecg_tt.txt").write_text("previous\n")
+    result = make(project, "ecg", status=1, extra={"PYTHONPATH": str(ROOT)})
+    assert result.returncode != 0
+    assert "ecg failed" not in result.stderr
+    assert (project / "runs" / "ecg_tt.txt").read_text() == "previous\n"
 
 
 # ---------------------------------------------------------------- bench list

@@ -97,3 +97,37 @@ The spread comes from the replicas: their drain junctions leak at 70 C, which we
 **Two pins on one net.** The ideal 10 ohm resistor between `ibias` and `pbias` fails LVS, and two labels on one piece of metal read as shorted ports. A 1 by 0.5 um metal1 resistor (`res_generic_m1`, about 0.25 ohm) keeps two nets and two ports, and the mirror's reference drains come out on their own `ibias` rail.
 
 **Identical cells at one spot.** Magic refuses to place a cell on an identical copy of itself, so each load cell is created at its final position.
+
+## 6. Model
+
+**Gate noise is not 4kT over the pseudo-resistance.** The first fit gave each gate element the thermal noise of its DC slope. The kit's pfet and nfet elements near zero bias show far less channel noise in `.noise` than 4kT/r (an equivalent of 0.006 pS against a slope of 1.14 pS at tt), so that model read about 60% high at tt (estimate, not simulated). The element's noise is now fitted from a `.noise` of the feedback block as its own noise conductance, and only the junctions carry 4kTg.
+
+**Two slopes at `gn`.** A sweep of `gn` gives 1.14 pS at tt, and a sweep of `out` only 0.34 pS. The pseudo-resistance across Cf is taken from the `out` sweep and the rest goes to a shunt to `vref`, so the model's lower band edge stays near the transistors' 0.27 Hz rather than about 0.9 Hz (calculated).
+
+**Input capacitance.** With no input capacitance the model read 1.27 uVrms at tt, 23% under the transistors, because the pair's gate capacitance adds to the noise gain. The fit takes the differential and common-mode input capacitance from the OTA's AC block run.
+
+**Mains residue.** Without the OTA's common-mode ratio the ECG record showed 0.009 uV of mains at the input. The fit takes the common-mode ratio at 50 Hz from the OTA block run, and the record shows 40 uV (`make ecg` at tt).
+
+**A slow model bench.** The first bench took 4 min 11 s at tt, because almost every DC sweep point of the gate network fell back to gmin stepping with the current-sense sources in the sweep deck. The current sense now has a noise deck of its own, the sweeps step 2 mV, a kit pfet diode stands in for the OTA's reference at `pbias`, and the bench takes about 33 CPU-s a corner.
+
+**A figure name read as a failure.** The log check matched "error" inside `gain_error_db` and failed a good run. It now matches whole words.
+
+**OpenVAF refuses analog functions outside a module.** The soft limit and logic level are macros.
+
+## 7. Control logic
+
+**Request during restore.** The first self-checking bench expected restore to end a fixed number of edges after a request pulse. A request that covers one clock edge only ends restore two edges after it falls (synchroniser), and the bench now accepts edges 2 to 5 after the fall. A request that arrives in the last restore cycle can let input settle show for one or two cycles before restore returns. This is harmless to the channel and is stated in the datasheet.
+
+**Reset in the middle of a sequence.** The bench's first reset cases landed in the normal state, because the leading request waited for the whole sequence. They now start a sequence and wait for its phase before the reset.
+
+**Sampling after an edge.** A gate-level run with unit delays (outside CI) flagged every output change, because the bench sampled 1 ns after each edge. It samples 1 us after the edge.
+
+## 8. Logic flow
+
+**Where the route count lives.** `detailedroute__route__drc_errors` is not in the flow's final report, so it is read from the route stage's report, and the antenna count from the last antenna check of the route log.
+
+**Scratch files in the flow's folder.** Run with `make -C $FLOW_HOME`, the extraction step writes its scratch file beside the flow's Makefile. The script runs make with `-f` from its run folder instead.
+
+**Untimed slack.** The slack reader first took 1e30 from the metrics as a slack. Any slack of a clock period or more is now rejected as untimed.
+
+**Hold at the fast corner.** The worst hold path is a removal check on the reset fan-out, at 0.079 ns, just under the 0.1 ns hold margin given to the flow.
