@@ -1,7 +1,7 @@
 cowbird channel input-referred noise
 * ------------------------------------------------------------------------
 * noise.sp
-* Channel input-referred noise spectrum
+* Channel input noise and gate network admittances
 * ------------------------------------------------------------------------
 
 .option gmin=1e-15
@@ -41,38 +41,42 @@ xch    vdd 0 inp inn vref out restore_gp restore_gn settle_gp settle_gn
 +      code0 code1 code2 code3 code4 cowbird_channel
 cload  out   0     10p
 
-* ---------------------------------------------------------------- junction noise
-* .noise leaves out the zero-biased junctions on the gates, because the
-* kit's BSIM4 junctions carry no noise and a diode's 2qI vanishes at zero
-* bias. Each gate takes the thermal noise of its own resistor, copied in by
-* a current-controlled source so that nothing loads the gate. The resistors
-* are set to 1/g in .control, which gives 4kTg, exact in equilibrium.
-rjgp   jgp   0      1e12
-vjgp   jgp   0      0
-fjgp   0     xch.gp vjgp 1
-rjgn   jgn   0      1e12
-vjgn   jgn   0      0
-fjgn   0     xch.gn vjgn 1
+* ---------------------------------------------------------------- gate network replica
+* .noise counts 1% or less of the gate networks' thermal noise, because the
+* kit's junctions and off devices are nearly silent. Every path on a gate
+* sits within millivolts of vref, so the current noise at each gate is
+* 4kT Re(Y), Y being the admittance of its network. This copy of the
+* network, in the normal state on the channel's supply, gives Y from the AC
+* current at gp and at gn, driven in turn. Sources hold out, inp and inn
+* because the electrode resistors are noiseless here, and every vref pin
+* goes to vrefs, an AC ground.
+*
+* The copy takes its pbias from its own bias core and a kit pfet diode of
+* the OTA reference's size, within 1 mV of xch.pbias at every corner. Tied
+* to xch.pbias, it stalls the op at ss and sf, where every DC method fails
+* and the gates settle 0.1 to 0.4 V off vref.
+*
+* At 27 C and below, Re(Y) above 100 Hz moves by up to 40% with the
+* operating point that the solver settles on, but the band figure moves by
+* under 2% because the gate term falls as 1/f^2.
+vygp   ygp    vrefs  dc 0 ac 0
+vygn   ygn    vrefs  dc 0 ac 0
+vyout  yout   vrefs  0
+vyinp  yinp   0      0.3
+vyinn  yinn   0      0
+ryrgp  yrgp   0      10k
+ryrgn  yrgn   0      10k
+rysgp  ysgp   0      10k
+rysgn  ysgn   0      10k
+xgate  yinp yinn ygp ygn yout vrefs yrgp yrgn ysgp ysgn vdd ypbias 0
++      cowbird_feedback
+xybias vdd 0 code0 code1 code2 code3 code4 ypbias cowbird_bias
+xyref  ypbias ypbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=8
++ ad=46.4 as=46.4 pd=320.6 ps=320.6
 
-* ---------------------------------------------------------------- junction replicas
-* The junctions on each gate in the normal state are the n+ drain of the
-* gate switch, which the hold element shares, and the p+ drain of the
-* pseudo-resistor's gate-side pfet. vrep moves both drains about vref.
-* Every source sits on vref. In the channel the pfet's source is the
-* pseudo-resistor's inner node, 5 to 10 mV below vref at 70 C. The pfet's
-* channel, whose noise .noise already counts, adds up to 16% to its g (fs),
-* so the figure errs high.
-vrep   rep   vref   0
-vrepp  rep   repp   0
-vrepn  rep   repn   0
-xswrp  repp  0      vref vref sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42
-xinrp  repp  repp   vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=1
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42
-xswrn  repn  0      vref vref sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42
-xinrn  repn  repn   vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=1
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42
+* ---------------------------------------------------------------- gate current injection
+iigp   0      xch.gp dc 0 ac 0
+iign   0      xch.gn dc 0 ac 0
 
 .control
 set num_threads=1
@@ -89,26 +93,51 @@ if abs(gp_mv) > 2 or abs(gn_mv) > 2
   quit
 end
 
-* junction conductance at each gate
-dc vrep -1m 1m 2m
-let g_gp = (i(vrepp)[1] - i(vrepp)[0])/2e-3
-let g_gn = (i(vrepn)[1] - i(vrepn)[0])/2e-3
-let g_gp_ps = 1e12*g_gp
-let g_gn_ps = 1e12*g_gn
-echo "g_gp_ps = $&g_gp_ps"
-echo "g_gn_ps = $&g_gn_ps"
-if g_gp <= 0 or g_gn <= 0
-  echo "junction check failed: a replica conductance is not positive, so no noise is simulated"
+* replica bias on the channel's
+let replica_mv = 1e3*(v(ypbias) - v(xch.pbias))
+echo "replica check: pbias $&replica_mv mV from the channel's"
+if abs(replica_mv) > 2
+  echo "replica check failed: the replica's pbias is more than 2 mV from the channel's, so no figure is printed"
   quit
 end
-let r_gp = 1/g_gp
-let r_gn = 1/g_gn
-alter rjgp = $&r_gp
-alter rjgn = $&r_gn
 
+* amplifier noise
 noise v(out,vref) vsig dec 20 0.1 1k
 setplot noise1
 write noise.raw inoise_spectrum onoise_spectrum
+
+* signal gain and gp admittance
+* The replica shares only ideal sources and the code pins with the
+* channel, so each run drives one of each. The vectors match those of one
+* drive a run to the last digit.
+alter vygp acmag = 1
+ac dec 20 0.1 1k
+let gain = v(out) - v(vref)
+let y = -i(vygp)
+set first = $curplot
+
+* gp transfer and gn admittance
+alter vsig acmag = 0
+alter vygp acmag = 0
+alter iigp acmag = 1
+alter vygn acmag = 1
+ac dec 20 0.1 1k
+let zout = v(out) - v(vref)
+let y = -i(vygn)
+set second = $curplot
+
+* gn transfer
+alter iigp acmag = 0
+alter vygn acmag = 0
+alter iign acmag = 1
+ac dec 20 0.1 1k
+let z_gn = (v(out) - v(vref))/{$first}.gain
+let z_gp = {$second}.zout/{$first}.gain
+let y_gp = {$first}.y
+let y_gn = {$second}.y
+settype admittance y_gp y_gn
+settype impedance z_gp z_gn
+write gate.raw y_gp y_gn z_gp z_gn
 .endc
 
 .end

@@ -5,7 +5,6 @@
 
 from __future__ import annotations
 
-import math
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -17,9 +16,6 @@ LIMITS_FILE = Path(__file__).resolve().parent.parent / "signoff" / "cowbird.limi
 CORNERS     = ("tt", "ss", "ff", "sf", "fs")
 
 NOMINAL_GAIN_DB = 40.0
-BOLTZMANN       = 1.380649e-23
-CIN_F           = 100 * 200e-15
-BAND_HZ         = (0.5, 250.0)
 
 # architecture current budget, uA
 CURRENT_PLAN = (
@@ -59,43 +55,12 @@ def limit_text(spec: dict) -> str:
     return " and ".join(parts) + f" {spec.get('unit', '')}".rstrip()
 
 
-# ---------------------------------------------------------------- contributions
-
-def junction_noise_uvrms(conductance_s: float, temp_c: float,
-                         cin_f: float = CIN_F, band=BAND_HZ) -> float:
-    """Input-referred noise of 4kTg at one gate, through Cin, over the band."""
-    if conductance_s < 0 or cin_f <= 0:
-        raise ValueError("conductance and Cin must be positive")
-    low, high = band
-    density = 4 * BOLTZMANN * (temp_c + 273.15) * conductance_s
-    power = density / (2 * math.pi * cin_f) ** 2 * (1 / low - 1 / high)
-    return 1e6 * math.sqrt(power)
-
-
-def loop_gain_error_db(open_loop_db: float, feedback_factor: float) -> float:
-    """Closed-loop gain lost to finite open-loop gain, in dB (negative)."""
-    loop = 10 ** (open_loop_db / 20) * feedback_factor
-    if loop <= 0:
-        raise ValueError("loop gain must be positive")
-    return -20 * math.log10(1 + 1 / loop)
-
-
 # ---------------------------------------------------------------- sections
-
-def corner_temps(run: Run) -> dict[str, float]:
-    """Temperature of each corner, from the limits file."""
-    try:
-        with open(LIMITS_FILE, "rb") as handle:
-            corners = tomllib.load(handle)["corner"]
-    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
-        raise RunError(f"cannot read the corners from {LIMITS_FILE}: {error}") from None
-    return {corner["name"]: float(corner["temp"]) for corner in corners}
-
 
 def gain_lines(runs: list[Run]) -> list[Line]:
     lines = []
     for index, run in enumerate(runs, start=1):
-        tag = run.netlist_tag()
+        tag = run.netlist_tag("ac")
         for value in run.rows("gain"):
             lines.append(Line("Gain error at 10 Hz, measured", value.value - NOMINAL_GAIN_DB,
                               "dB", value.where, tag, f"ac, run {index}"))
@@ -108,23 +73,20 @@ def gain_lines(runs: list[Run]) -> list[Line]:
 
 
 def noise_lines(runs: list[Run]) -> list[Line]:
-    temps = corner_temps(runs[0])
     lines = []
     for index, run in enumerate(runs, start=1):
-        tag = run.netlist_tag()
+        tag = run.netlist_tag("noise")
         for value in run.rows("noise"):
             lines.append(Line("Input noise, measured", value.value, "uVrms",
                               value.where, tag, f"noise, run {index}"))
             figures = run.figures("noise", value.where)
-            try:
-                gates = [figures["g_gp_ps"], figures["g_gn_ps"]]
-            except KeyError:
-                raise RunError(f"the noise run at {value.where} printed no junction "
-                               "conductance") from None
-            each = [junction_noise_uvrms(g * 1e-12, temps[value.where]) for g in gates]
-            lines.append(Line("Gate junctions, 4kTg through a nominal 20 pF Cin, both gates",
-                              math.hypot(*each), "uVrms", value.where,
-                              "schematic replicas", f"noise, run {index}, calculated"))
+            parts = (("amplifier_noise_uvrms", "Amplifier and network, .noise"),
+                     ("gate_noise_uvrms", "Gate networks, 4kT Re(Y) at both gates"))
+            for name, item in parts:
+                if name not in figures:
+                    raise RunError(f"the noise run at {value.where} printed no {name}")
+                lines.append(Line(item, figures[name], "uVrms", value.where, tag,
+                                  f"noise, run {index}"))
         for corner in CORNERS:
             figures = model_figures(run, corner)
             if figures and "model_noise_uvrms" in figures:
@@ -136,7 +98,7 @@ def noise_lines(runs: list[Run]) -> list[Line]:
 def cmrr_lines(runs: list[Run]) -> list[Line]:
     lines = []
     for index, run in enumerate(runs, start=1):
-        tag = run.netlist_tag()
+        tag = run.netlist_tag("cmrr")
         samples = run.rows("cmrr")
         if samples:
             low = worst(samples, larger_is_worse=False)
@@ -154,13 +116,12 @@ def current_lines(runs: list[Run]) -> list[Line]:
     lines.append(Line("Total, planned", sum(current for _, current in CURRENT_PLAN), "uA",
                       "tt", "plan", "architecture budget"))
     for index, run in enumerate(runs, start=1):
-        tag = run.netlist_tag()
         for value in run.rows("supply"):
             lines.append(Line("Supply current, measured", value.value, "uA", value.where,
-                              tag, f"supply, run {index}"))
+                              run.netlist_tag("supply"), f"supply, run {index}"))
         for value in run.rows("startup"):
             lines.append(Line("Bias current after start-up, untrimmed", value.value, "uA",
-                              value.where, tag, f"startup, run {index}"))
+                              value.where, run.netlist_tag("startup"), f"startup, run {index}"))
     return lines
 
 

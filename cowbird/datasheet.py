@@ -108,14 +108,8 @@ def limit_text(row: Row) -> str:
 def netlist_of(run: Run, row: Row) -> str:
     if row.bench in OWN_SIMULATORS:
         return OWN_SIMULATORS[row.bench]
-    cells = sorted((run.folder / "spec" / row.bench).glob("*/cells.spice"))
-    if not cells:
-        return ""
-    text = cells[0].read_text(errors="replace").lower()
-    extracted = [cell for cell in run.extracted_cells() if f".subckt {cell}" in text]
-    if extracted:
-        return "extracted " + ", ".join(extracted)
-    return "schematic"
+    tag = run.netlist_tag(row.bench)
+    return tag.replace(", other blocks schematic", "")
 
 
 def condition_of(row: Row, wheres: list[str]) -> str:
@@ -410,13 +404,16 @@ def write(run_folder: Path, ota_folder: Path, doc: Path, ecg_record: Path) -> Pa
         "",
         STATES,
         "",
-        "`rst_n` must stay low until `vdd`, `vref` and the bias have settled (10 ms after a "
-        "supply ramp of 10 ms). It is asserted asynchronously and released on the clock through "
-        "two flip-flops, so restore ends six rising clock edges after `rst_n` rises. "
-        "`restore_req` must stay high for at least two clock periods. While it is high the "
-        "channel stays in restore, and the sequence starts when it falls. `load` and "
-        "`code_in` are sampled at the rising clock edge and must come from the clock's own "
-        "domain on the host.",
+        "`rst_n` must stay low until `vdd`, `vref` and the bias have settled. The power-up "
+        "row was simulated with a supply ramp of 10 ms and `rst_n` released 1 ms after it. "
+        "`rst_n` is asserted asynchronously and released on the clock through two flip-flops, "
+        "so restore ends six rising clock edges after `rst_n` rises. `restore_req` must stay "
+        "high for at least two clock periods. While it is high the channel stays in restore, "
+        "and the sequence starts again when it falls. A request that arrives in the last "
+        "restore cycle can let input settle show for one or two cycles before restore returns, "
+        "which the channel tolerates. `load` and `code_in` are sampled at the rising clock edge "
+        "and must come from the clock's own domain on the host. A load in the first two clock "
+        "edges after `rst_n` rises is ignored, because the trim register is still held in reset.",
         "",
         "The durations scale with the clock period. The sequence was simulated at 1.024 kHz "
         "only, so the clock must stay within 2% of 1.024 kHz for the recovery figures of "

@@ -24,35 +24,47 @@ NOISE_BENCH  = ROOT / "bench" / "noise.sp"
 CHANNEL      = ROOT / "spice" / "cowbird_channel.spice"
 OSDI_NAME    = "cowbird_channel.osdi"
 
-BOLTZMANN       = 1.380649e-23
-KELVIN          = 273.15
-VREF            = 0.5
-SWEEP_MV        = 10
-SWEEP_STEP_MV   = 2
-OPEN_LOOP_MIN   = 10.0                 # fit where the open-loop gain exceeds 20 dB
-NOISE_FIT_HZ    = (0.1, 1e4)
-ELEMENT_FIT_HZ  = (0.1, 10.0)
-CAPACITANCE_HZ  = (1.0, 1e3)
+VREF               = 0.5
+OPEN_LOOP_MIN      = 10.0               # fit where the open-loop gain exceeds 20 dB
+NOISE_FIT_HZ       = (0.1, 1e4)
+ADMITTANCE_HZ      = (0.1, 1e3)
+ADMITTANCE_STOP_HZ = 20.0               # lowest stop of the admittance fit
+AC_HZ              = (1e-3, 1e3)        # the lowest point stands for DC
+AC_DECADE          = 10
+CAPACITANCE_HZ     = (1.0, 1e3)
+BRANCHES           = ("slow", "fast")
+UNUSED_BRANCH_GOHM = 1000.0             # the module's default
 
 # largest residual that a fit may leave: log gain and phase in rad, log
-# power, volts, share of the current
-OPEN_LOOP_WORST = 0.35
-NOISE_WORST     = 0.2
-ELEMENT_WORST   = 0.7
-SWING_WORST_V   = 0.1
-TRIM_WORST      = 0.02
-TRIM_CODES      = range(2 ** trim.CODE_BITS)
+# power, log conductance, volts, share of the current
+OPEN_LOOP_WORST    = 0.35
+NOISE_WORST        = 0.2
+ADMITTANCE_WORST   = 0.1
+SWING_WORST_V      = 0.1
+TRIM_WORST         = 0.02
+TRIM_CODES         = range(2 ** trim.CODE_BITS)
 
-# control sources set high in each state of the sweeps
+# control sources set high in each state of the gate runs
 STATES = {
     "normal": (),
     "input":  ("vrgn", "vsgp"),
     "output": ("vsgn",),
 }
 
+# AC drives of the gate runs: name, driven source, current read and its
+# sign, so that each reads as an admittance
+DRIVES = (
+    ("gp",  "vgp",  "i(vgp)", -1),
+    ("gn",  "vgn",  "i(vgn)", -1),
+    ("out", "vout", "i(vgn)",  1),
+)
+
+# When every DC method fails, ngspice settles the op by a short transient,
+# which can leave the fA nodes of the gate network far from DC. Such an op
+# counts as a failure.
 VALUE_LINE   = re.compile(r"^value\s+(\w+)\s+(\S+)\s*$")
 FAILURE_TEXT = re.compile(r"\berrors?\b|aborted|no convergence|singular|timestep too small|"
-                          r"check failed", re.IGNORECASE)
+                          r"check failed|transient op", re.IGNORECASE)
 SECTION_RULE = re.compile(r"^\* -+ (.+?)\s*$")
 
 
@@ -191,49 +203,86 @@ def fit_swing(vin, out, a0_db, rest):
     return {"out_low_v": low, "out_high_v": high, "out_knee_v": math.exp(log_knee)}
 
 
-def fit_element(volts, amps):
-    """Small-signal conductance and offset current of an element swept about 0 V.
+def branch_conductance(freq, conductance, branches):
+    """Re(Y) of a conductance beside series R-C branches, given as (R, C) pairs."""
+    omega = 2 * np.pi * np.asarray(freq, dtype=float)
+    real = np.full(omega.shape, float(conductance))
+    for resistance, capacitance in branches:
+        tau = omega * resistance * capacitance
+        real += tau ** 2 / (resistance * (1 + tau ** 2))
+    return real
 
-    A cubic takes up the curvature, so the slope at 0 V stands alone.
+
+def fit_admittance(freq, admittance, conductance, band=ADMITTANCE_HZ):
+    """The fewest series R-C branches, at most two, that follow Re(Y) beside a conductance.
+
+    Returns the branches and the highest frequency fitted. The fit matches
+    log Re(Y) over `band` with the DC conductance held, and keeps each
+    branch's corner within a decade of the band. The branch with the longer
+    time constant comes first, and a branch that is not needed keeps the
+    module's default resistance with no capacitance.
     """
-    volts, amps = _checked(volts, amps, "element sweep")
-    amps = amps.astype(float)
-    scale = max(np.max(np.abs(amps)), 1e-30)
-    span = np.max(np.abs(volts))
+    freq, admittance = _checked(freq, admittance, "admittance")
+    keep = (freq >= band[0] * (1 - 1e-9)) & (freq <= band[1] * (1 + 1e-9))
+    freq, real = freq[keep], np.real(admittance[keep]).astype(float)
+    if not conductance > 0 or freq.size == 0 or real[0] <= 0:
+        raise ModelError("admittance: no positive conductance at the foot of the band")
 
-    def current(v, offset, slope, square, cube):
-        return offset + slope * v + square * v ** 2 + cube * v ** 3
+    # An R-C network's real part can only rise with frequency. Where the
+    # gate network's falls further than the fit may miss, the fit stops, and
+    # the model holds its level above. A gate current's input-referred noise
+    # falls as 1/f^2, so a stop above ADMITTANCE_STOP_HZ weighs little.
+    peak = np.maximum.accumulate(real)
+    falling = np.nonzero(real < peak * math.exp(-ADMITTANCE_WORST))[0]
+    if falling.size:
+        freq, real = freq[:falling[0]], real[:falling[0]]
+    if freq.size < 8 or freq[-1] < ADMITTANCE_STOP_HZ:
+        raise ModelError(f"admittance: the real part falls from {freq[-1]:.3g} Hz on, below "
+                         f"{ADMITTANCE_STOP_HZ:g} Hz")
+    measured = np.log(real)
 
-    guess = np.polyfit(volts, amps / scale, 1)
-    try:
-        (offset, slope, _, _), _ = optimize.curve_fit(
-            current, volts / span, amps / scale, p0=[guess[1], guess[0] * span, 0.0, 0.0])
-    except RuntimeError as error:
-        raise ModelError(f"element sweep: fit did not converge ({error})") from None
-    return slope * scale / span, offset * scale
-
-
-def fit_noise_conductance(freq, density, temp_c, band=ELEMENT_FIT_HZ):
-    """White noise current of an element as a conductance, 4kTg.
-
-    Above a few Hz the noise current rises about as f^2, so
-    S_i = 4kTg (1 + (f / f_k)^2) is fitted and g alone is kept.
-    """
-    freq, density = _checked(freq, density, "element noise")
-    keep = (freq >= band[0]) & (freq <= band[1])
-    freq, density = freq[keep], density[keep].astype(float)
-    if freq.size < 4 or np.any(density <= 0):
-        raise ModelError("element noise: too few positive points in the fit band")
-    kt4 = 4 * BOLTZMANN * (temp_c + KELVIN)
-    measured = np.log(density ** 2 / kt4)
+    # each branch as log conductance and log corner frequency
+    def pairs(p):
+        branches = []
+        for n in range(len(p) // 2):
+            branch_conductance_s, corner = math.exp(p[2 * n]), math.exp(p[2 * n + 1])
+            branches.append((1 / branch_conductance_s,
+                             branch_conductance_s / (2 * np.pi * corner)))
+        return branches
 
     def residual(p):
-        log_g, log_knee = p
-        return log_g + np.log1p((freq / np.exp(log_knee)) ** 2) - measured
+        return np.log(branch_conductance(freq, conductance, pairs(p))) - measured
 
-    start = [measured[0], math.log(freq[-1])]
-    log_g, _ = _solved(optimize.least_squares(residual, start), "element noise", ELEMENT_WORST)
-    return math.exp(log_g)
+    # start from corners where the rise passes even shares of its height
+    rise = max(np.max(real) - conductance, 1e-3 * conductance)
+    share = np.maximum.accumulate(np.clip((real - conductance) / rise, 0, 1))
+    share += 1e-9 * np.arange(share.size)
+    fitted = []
+    if np.max(np.abs(residual([]))) > ADMITTANCE_WORST:
+        for count in range(1, len(BRANCHES) + 1):
+            levels = (np.arange(count) + 0.5) / count
+            start = []
+            for level in levels:
+                corner = math.exp(np.interp(level, share, np.log(freq)))
+                start += [math.log(rise / count), math.log(corner)]
+            low = [math.log(1e-18), math.log(band[0] / 10)] * count
+            high = [math.log(1e-6), math.log(band[1] * 10)] * count
+            start = np.clip(start, np.array(low) + 1e-6, np.array(high) - 1e-6)
+            result = optimize.least_squares(residual, start, bounds=(low, high))
+            if count < len(BRANCHES) and (not result.success
+                                          or np.max(np.abs(result.fun)) > ADMITTANCE_WORST):
+                continue
+            fitted = pairs(_solved(result, "admittance", ADMITTANCE_WORST))
+            break
+
+    fitted.sort(key=lambda pair: -pair[0] * pair[1])
+    values = {}
+    for n, name in enumerate(BRANCHES):
+        resistance, capacitance = fitted[n] if n < len(fitted) else (None, 0.0)
+        values[f"r_{name}_branch_gohm"] = UNUSED_BRANCH_GOHM if resistance is None \
+            else 1e-9 * resistance
+        values[f"c_{name}_branch_ff"] = 1e15 * capacitance
+    return values, float(freq[-1])
 
 
 def capacitance(freq, current, band=CAPACITANCE_HZ):
@@ -279,22 +328,6 @@ def read_plot(folder, name, *vectors):
         raise ModelError(str(error)) from None
 
 
-def read_sweep(folder, stem, node, source):
-    """Element current (out of the node) against the node's offset from vref.
-
-    Each sweep runs outward from vref in two halves.
-    """
-    halves = [read_plot(folder, f"{stem}_{side}.raw", node, source) for side in ("down", "up")]
-    volts = np.concatenate([halves[0].real(node)[::-1], halves[1].real(node)[1:]]) - VREF
-    amps = -np.concatenate([halves[0].real(source)[::-1], halves[1].real(source)[1:]])
-    expected = 2 * SWEEP_MV // SWEEP_STEP_MV + 1
-    if volts.size != expected or abs(volts[0] + SWEEP_MV * 1e-3) > 1e-6 \
-            or abs(volts[-1] - SWEEP_MV * 1e-3) > 1e-6:
-        raise ModelError(f"{stem}: sweep has {volts.size} points from {volts[0]:g} to "
-                         f"{volts[-1]:g} V, not {expected} over +-{SWEEP_MV} mV")
-    return volts, amps
-
-
 # ---------------------------------------------------------------- decks
 
 def bench_section(text, title):
@@ -312,16 +345,6 @@ def bench_section(text, title):
     if not any(line.strip() and not line.startswith("*") for line in lines):
         raise ModelError(f"the noise bench has no section '{title}'")
     return "\n".join(lines).strip("\n")
-
-
-def sweep_lines(source, stem, node, current):
-    end, step = SWEEP_MV * 1e-3, SWEEP_STEP_MV * 1e-3
-    return [
-        f"dc {source} {VREF} {VREF - end:g} {-step:g}",
-        f"write {stem}_down.raw {node} {current}",
-        f"dc {source} {VREF} {VREF + end:g} {step:g}",
-        f"write {stem}_up.raw {node} {current}",
-    ]
 
 
 def amp_deck(header, netlist):
@@ -409,12 +432,16 @@ write amp_swing.raw v(out)
 """
 
 
-def gate_network(header, netlist, sparse):
-    solver = "\n.option sparse" if sparse else ""
+def gate_network(header, netlist):
     return f"""\
 .include {header}
 .include {netlist}
-.option gmin=1e-15{solver}
+.option gmin=1e-15
+* A shunt on every node helps the op settle the fA nodes inside the network.
+* Without it an earlier network failed Newton and gmin stepping at ss and
+* 0 C, and the op ended in a transient one. 1e-18 S a node moves the gate
+* conductances by under 0.1%.
+.option gshunt=1e-18
 
 * ---------------------------------------------------------------- supplies, code 16
 vdd    vdd   0     {{vdd}}
@@ -427,7 +454,7 @@ rc4    code4 vdig  10k
 
 * ---------------------------------------------------------------- bias
 * A kit pfet diode of the OTA reference's size stands in for the OTA, as in
-* the element bench. With the OTA itself every sweep point needs gmin stepping.
+* the element bench.
 xbias  vdd 0 code0 code1 code2 code3 code4 pbias  cowbird_bias
 xref   pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=8 ad=46.4 as=46.4 pd=320.6 ps=320.6
 
@@ -437,73 +464,45 @@ vrgn   restore_gn 0 0
 vsgp   settle_gp  0 0
 vsgn   settle_gn  0 0
 vref   vref  0     {VREF}
-rinp   inp   0     51k
-rinn   inn   0     51k
-vgp    gp    0     {VREF} ac 1
-vgn    gn    0     {VREF} ac 1
-vout   out   0     {VREF}
+* Sources hold the inputs, so that the electrode resistance stays out of
+* the gates' admittance.
+vinp   inp   0     0
+vinn   inn   0     0
+vgp    gp    0     {VREF} ac 0
+vgn    gn    0     {VREF} ac 0
+vout   out   0     {VREF} ac 0
 xfb    inp inn gp gn out vref restore_gp restore_gn settle_gp settle_gn vdd pbias 0
 +      cowbird_feedback"""
 
 
-def gate_deck(header, netlist, replicas, vdig):
-    sweeps = []
+def gate_deck(header, netlist, vdig):
+    runs = []
     for state, levels in STATES.items():
+        runs.append(f"* {state}")
         if levels:
-            sweeps.append(f"* {state} settle")
-            sweeps += ["alter vrgn dc = 0", "alter vsgp dc = 0", "alter vsgn dc = 0"]
-            sweeps += [f"alter {source} dc = {vdig:g}" for source in levels]
-        sweeps += sweep_lines("vgp", f"gate_{state}_gp", "v(gp)", "i(vgp)")
-        sweeps += sweep_lines("vgn", f"gate_{state}_gn", "v(gn)", "i(vgn)")
-        sweeps += sweep_lines("vout", f"gate_{state}_out", "v(out)", "i(vgn)")
-    sweeps = "\n".join(sweeps)
+            runs += ["alter vrgn dc = 0", "alter vsgp dc = 0", "alter vsgn dc = 0"]
+            runs += [f"alter {source} dc = {vdig:g}" for source in levels]
+        for name, driven, current, _ in DRIVES:
+            runs += [f"alter @{source}[acmag] = {int(source == driven)}"
+                     for _, source, _, _ in DRIVES]
+            runs += [f"ac dec {AC_DECADE} {AC_HZ[0]:g} {AC_HZ[1]:g}",
+                     f"write gate_{state}_{name}.raw {current}"]
+    runs = "\n".join(runs)
     return f"""\
 cowbird feedback network elements for the model fit
-{gate_network(header, netlist, sparse=False)}
-
-* ---------------------------------------------------------------- junction replicas
-{replicas}
+{gate_network(header, netlist)}
 
 .control
 set num_threads=1
 op
+let leak_gp = -1e15*i(vgp)
+let leak_gn = -1e15*i(vgn)
 echo "value pbias_v $&v(pbias)"
+echo "value leak_gp_fa $&leak_gp"
+echo "value leak_gn_fa $&leak_gn"
 
-* junction conductance at each gate
-dc vrep -1m 1m 2m
-let g_gp = 1e12*(i(vrepp)[1] - i(vrepp)[0])/2e-3
-let g_gn = 1e12*(i(vrepn)[1] - i(vrepn)[0])/2e-3
-echo "value g_junction_gp_ps $&g_gp"
-echo "value g_junction_gn_ps $&g_gn"
-
-* sweeps outward from vref, each point from its neighbour
-{sweeps}
-.endc
-
-.end
-"""
-
-
-def gate_noise_deck(header, netlist):
-    return f"""\
-cowbird feedback network element noise for the model fit
-{gate_network(header, netlist, sparse=True)}
-
-* ---------------------------------------------------------------- noise current sense
-* 1 V per pA of the current through each gate's source. These stay out of
-* the sweep deck, where their 1e12 gain stalls Newton at every point.
-hgp    sensegp 0   vgp 1e12
-hgn    sensegn 0   vgn 1e12
-
-.control
-set num_threads=1
-op
-noise v(sensegp) vgp dec 5 0.1 10
-setplot noise1
-write gate_gp_noise.raw onoise_spectrum
-noise v(sensegn) vgn dec 5 0.1 10
-setplot noise3
-write gate_gn_noise.raw onoise_spectrum
+* admittances in each state, one source driven at a time
+{runs}
 .endc
 
 .end
@@ -590,9 +589,11 @@ def write_card(path, corner, amp, gp, gn, bias):
 * cowbird_channel_{corner}.spice
 * Fitted model cards of the channel at {corner}
 * ------------------------------------------------------------------------
-* Every value comes from this corner's block runs. The settle resistances
-* are the DC slopes of the settle paths in their own states. r_switch and
-* input_range_v keep the module's defaults.
+* Every value comes from this corner's block runs. The gate conductances
+* are read at {AC_HZ[0]:g} Hz in AC runs of the feedback network, the settle
+* paths in their own states, and the gate branches follow the real part of
+* each gate's admittance up to {AC_HZ[1]:g} Hz. A branch with no capacitance is
+* unused. r_switch and input_range_v keep the module's defaults.
 
 {card("amp", "cowbird_amp", amp)}
 
@@ -683,56 +684,69 @@ def fit_amplifier(folder, log):
     return fitted
 
 
-def fit_gates(folder, log, temp_c):
-    junction = read_values(log, ["g_junction_gp_ps", "g_junction_gn_ps"])
-    slope, leak = {}, {}
+def read_admittance(folder, stem, current, sign):
+    """Frequency and admittance of one AC run of the gate deck."""
+    plot = read_plot(folder, f"{stem}.raw", "frequency", current)
+    freq = plot.real("frequency")
+    ends = np.array([freq[0], freq[-1]]) if freq.size >= 2 else np.array([np.nan, np.nan])
+    if not np.allclose(ends, AC_HZ, rtol=1e-6, atol=0):
+        raise ModelError(f"{stem}.raw runs from {freq[0]:g} to {freq[-1]:g} Hz, "
+                         f"not {AC_HZ[0]:g} to {AC_HZ[1]:g} Hz")
+    return freq, sign * plot[current]
+
+
+def fit_gates(folder, log):
+    leak = read_values(log, ["leak_gp_fa", "leak_gn_fa"])
+    runs, conductance = {}, {}
     for state in STATES:
-        for node, source in (("gp", "i(vgp)"), ("gn", "i(vgn)"), ("out", "i(vgn)")):
-            volts, amps = read_sweep(folder, f"gate_{state}_{node}", f"v({node})", source)
-            slope[state, node], leak[state, node] = fit_element(volts, amps)
-            # gn's element current falls as out rises
-            if node == "out":
-                slope[state, node] = -slope[state, node]
+        for name, _, current, sign in DRIVES:
+            runs[state, name] = read_admittance(folder, f"gate_{state}_{name}", current, sign)
+            conductance[state, name] = float(runs[state, name][1][0].real)
 
-    gates = {}
+    gates, tops = {}, {}
     for gate in ("gp", "gn"):
-        spectrum = read_plot(folder, f"gate_{gate}_noise.raw", "frequency", "onoise_spectrum")
-        g_noise = fit_noise_conductance(spectrum.real("frequency"),
-                                        1e-12 * spectrum.real("onoise_spectrum"), temp_c)
-        g_junction = junction[f"g_junction_{gate}_ps"] * 1e-12
-
-        # gp's outer terminal is vref, so all of its slope beside the
-        # junctions is the pseudo-resistance
+        # gp's outer terminal is vref, so all of its conductance is the pseudo-resistance
         if gate == "gp":
             paths = {
-                "junction":      g_junction,
-                "pseudo":        slope["normal", "gp"] - g_junction,
-                "input settle":  slope["input", "gp"] - slope["normal", "gp"],
-                "output settle": slope["output", "gp"] - slope["normal", "gp"],
+                "pseudo":        conductance["normal", "gp"],
+                "input settle":  conductance["input", "gp"] - conductance["normal", "gp"],
+                "output settle": conductance["output", "gp"] - conductance["normal", "gp"],
             }
         else:
             paths = {
-                "junction":      g_junction,
-                "pseudo":        slope["normal", "out"],
-                "shunt":         slope["normal", "gn"] - slope["normal", "out"] - g_junction,
-                "input settle":  slope["input", "gn"] - slope["normal", "gn"],
-                "output settle": slope["output", "out"] - slope["normal", "out"],
+                "pseudo":        conductance["normal", "out"],
+                "shunt":         conductance["normal", "gn"] - conductance["normal", "out"],
+                "input settle":  conductance["input", "gn"] - conductance["normal", "gn"],
+                "output settle": conductance["output", "out"] - conductance["normal", "out"],
             }
         for path, value in paths.items():
             if value <= 0:
                 raise ModelError(f"{gate} {path} conductance {value:.3g} S is not positive")
 
+        try:
+            branches, tops[gate] = fit_admittance(*runs["normal", gate],
+                                                  conductance["normal", gate])
+        except ModelError as error:
+            raise ModelError(f"{gate} {error}") from None
+
         gates[gate] = {"r_pseudo_gohm": 1e-9 / paths["pseudo"]}
         if "shunt" in paths:
             gates[gate]["g_shunt_ps"] = 1e12 * paths["shunt"]
+        gates[gate] |= branches
         gates[gate] |= {
-            "g_junction_ps":        1e12 * g_junction,
-            "g_noise_ps":           1e12 * g_noise,
-            "i_leak_fa":            1e15 * leak["normal", gate],
+            "i_leak_fa":            leak[f"leak_{gate}_fa"],
             "r_input_settle_gohm":  1e-9 / paths["input settle"],
             "r_output_settle_gohm": 1e-9 / paths["output settle"],
         }
-    return gates
+    return gates, tops
+
+
+def gate_conductance(values, freq_hz):
+    """Re(Y) of a fitted gate element in the normal state, in S."""
+    conductance = 1e-9 / values["r_pseudo_gohm"] + 1e-12 * values.get("g_shunt_ps", 0.0)
+    branches = [(1e9 * values[f"r_{name}_branch_gohm"], 1e-15 * values[f"c_{name}_branch_ff"])
+                for name in BRANCHES]
+    return float(branch_conductance([freq_hz], conductance, branches)[0])
 
 
 def environment(name):
@@ -763,10 +777,8 @@ def run():
     amp = fit_amplifier(folder, log)
 
     # gate elements
-    replicas = bench_section(bench, "junction replicas")
-    log = simulate(folder, "model_gate", gate_deck(header, netlist, replicas, vdig))
-    simulate(folder, "model_gate_noise", gate_noise_deck(header, netlist))
-    gates = fit_gates(folder, log, temp)
+    log = simulate(folder, "model_gate", gate_deck(header, netlist, vdig))
+    gates, tops = fit_gates(folder, log)
 
     # bias against the trim code
     points = [(f"c{code}", code, vdd, temp) for code in TRIM_CODES]
@@ -788,7 +800,10 @@ def run():
 
     # transistor channel and model noise
     simulate(folder / "channel", "noise", channel_noise_deck(bench, header, netlist))
-    transistor = integrated_uvrms(folder / "channel", noise.RAW_NAME)
+    try:
+        transistor = noise.total_input_noise(folder / "channel", temp)
+    except (noise.NoiseError, rawfile.RawFileError) as error:
+        raise ModelError(f"transistor noise: {error}") from None
     log = simulate(folder, "model_noise", model_noise_deck(bench, header, netlist, card, osdi))
     checks = read_values(log, ["gp_mv", "gn_mv", "out_v", "gain_error_db"])
     if abs(checks["gp_mv"]) > 2 or abs(checks["gn_mv"]) > 2:
@@ -796,11 +811,23 @@ def run():
                          f"from vref")
     model = integrated_uvrms(folder, "model_noise.raw")
 
+    # Re(Y) of each gate at the frequency where the noise bench prints it
+    total = transistor.total_uvrms
+    model_g = {gate: 1e12 * gate_conductance(gates[gate], noise.CONDUCTANCE_HZ)
+               for gate in ("gp", "gn")}
     figures = [
-        ("noise_error_pct",        100 * abs(model - transistor) / transistor),
-        ("model_noise_uvrms",      model),
-        ("transistor_noise_uvrms", transistor),
-        ("gain_error_db",          checks["gain_error_db"]),
+        ("noise_error_pct",                  100 * abs(model - total) / total),
+        ("model_noise_uvrms",                model),
+        ("transistor_noise_uvrms",           total),
+        ("transistor_amplifier_noise_uvrms", transistor.amplifier_uvrms),
+        ("transistor_gate_noise_uvrms",      transistor.gate_uvrms),
+        ("transistor_g_gp_ps",               transistor.g_gp_ps),
+        ("transistor_g_gn_ps",               transistor.g_gn_ps),
+        ("model_g_gp_ps",                    model_g["gp"]),
+        ("model_g_gn_ps",                    model_g["gn"]),
+        ("admittance_fit_top_gp_hz",         tops["gp"]),
+        ("admittance_fit_top_gn_hz",         tops["gn"]),
+        ("gain_error_db",                    checks["gain_error_db"]),
     ]
     figures += [(key, value) for key, value in amp_card.items()]
     for gate in ("gp", "gn"):

@@ -67,8 +67,13 @@ class Run:
         return sorted(path.stem for path in folder.glob("*.spice")
                       if not path.name.endswith(".schematic.spice"))
 
-    def netlist_tag(self) -> str:
-        cells = self.extracted_cells()
+    def netlist_tag(self, bench: str) -> str:
+        """Which blocks one bench simulated from their layout extraction."""
+        decks = sorted((self.folder / "spec" / bench).glob("*/cells.spice"))
+        if not decks:
+            raise RunError(f"the run holds no cells of bench {bench}")
+        text = decks[0].read_text(errors="replace").lower()
+        cells = [cell for cell in self.extracted_cells() if f".subckt {cell} " in text]
         if not cells:
             return "schematic"
         return "extracted " + ", ".join(cells) + ", other blocks schematic"

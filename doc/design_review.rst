@@ -30,7 +30,7 @@ The plan was reviewed by hand calculation before design work, and again after ea
      - nfet_01v8 load flicker puts the noise at 6.6 uVrms at ss.
      - serious
      - lvt loads of 2000 um2 each (400/2.5 + 400/2.5).
-     - ``noise`` row, with the junction noise at both gates counted (review finding R3 below).
+     - ``noise`` row, with the noise of both gate networks counted (review findings R3 and G1 below).
    * - 4
      - A pseudo-resistor well on ``out`` rectifies the output swing (0.7 to 6.9% THD).
      - serious
@@ -174,8 +174,8 @@ The first cut was reviewed in scratch decks built from the sign-off corner heade
    * - R3
      - ``.noise`` leaves out the zero-biased junctions at ``gp`` and ``gn``, the largest source at 70 C.
      - serious
-     - Noise-only generators at both gates, sized at each corner from replicas of the same junctions at plus and minus 1 mV.
-     - ``noise`` bench (``g_gp_ps``, ``g_gn_ps``); rows ``noise`` and ``noise_stretch``.
+     - First, noise-only generators sized from replicas of the two junctions at each gate. These left out the rest of each gate's network (finding G1), so the bench now adds 4kT Re(Y) of the whole gate network, measured on a replica at each corner.
+     - ``noise`` bench (``g_gp_ps``, ``g_gn_ps``, ``gate_noise_uvrms``); rows ``noise`` and ``noise_stretch``.
    * - R4
      - The ``channel`` window at ff starts before the baseline settles, and at fs the mains mixes with the signal (0.8% of the fundamental). The ``gp`` and ``gn`` networks differed.
      - serious
@@ -234,5 +234,52 @@ The architecture was revised for the four states and reviewed again. Its serious
    * - D5
      - A crystal-rate clock in the co-simulated sequence blows the CI time.
      - serious
-     - Counts at 1.024 kHz; the recovery record is driven from the bench with 50 us steps.
-     - ``recovery`` bench, about 5.5 CPU-min a corner at tt.
+     - Counts at 1.024 kHz; the recovery record is driven from the bench with 50 us steps, and one power-up runs with ``cowbird_control`` through d_cosim.
+     - ``recovery`` bench, about 5.5 CPU-min a corner at tt; ``cosim`` bench, about 9 CPU-min a corner (each of the 2048 clock edges a second forces short steps, about four times the points of the bench-driven power-up).
+
+5. Review of the logic, the co-simulated power-up and the model
+===============================================================
+
+``cowbird_control``, its testbenches and flow constraints, the co-simulated power-up and the Verilog-A model with its fit were reviewed by a reader who had no part in them, from the requirements and the sources, with Icarus runs of the RTL and of the routed netlist and Python on the model's fitted records. The gate admittances in G1 were first measured in scratch AC runs on the sign-off netlists, outside CI, and are now measured by the noise bench at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The gate networks dissipate more than ``.noise`` counts. The pseudo-resistor element alone at ff and 70 C has a zero-bias slope of 1.64 pS, and ``.noise`` gives it a noise-equivalent conductance of 1.2e-4 pS, because its slope comes from junctions and leakage paths that the kit's models leave silent. The real part of the admittance into each gate is 11.5 to 14.5 pS across the band at fs, against the 3.76 pS of junction replicas that the noise bench counts, and rises from 1.2 to 7.5 pS across the band at tt. If every path were in thermal equilibrium, 4kT times that real part would add about 2.5 uVrms at tt and 7.6 uVrms at fs (both gates, nominal Cin). Some of these paths carry bias current, so the figure may read high.
+     - serious
+     - The noise bench measures each gate's admittance on a replica network at every corner and adds 4kT Re(Y) through the measured transfer to the input; the model's gate element follows the fitted admittance with noisy resistors. The measurement read 8.5 uVrms at ff, and the hold element was the cause: a plain pfet now sits between each gate and its nfet stacks and is off at 70 C, which brought each gate to about 4 pS at fs and the noise to 5.2 uVrms at ff (design notes, section 4).
+     - ``noise`` bench (row ``noise``), ``tests/test_noise.py`` (the admittance method against ngspice's noisy resistors), ``model`` bench (row ``model_noise``).
+   * - G2
+     - The model is compared with the transistors on integrated noise only, at code 16 in the normal state. A noise conductance ten times too large moves that figure by 4%, and a flicker corner half as large by 19%, both inside the 20% row. The trim slope, GBW, settle resistances and output limits are never exercised against the transistors.
+     - minor
+     - None. The specification compares the model on one main figure. Each fit recovers known parameters from a synthetic response, tight enough to catch a factor of 2.
+     - ``tests/test_model.py``; ``model`` bench (row ``model_noise``).
+   * - G3
+     - A load in the first two clock edges after ``rst_n`` rises is lost, and the testbench's reference model shares that behaviour.
+     - minor
+     - Stated in the datasheet, section 5.
+     - ``logic`` bench (reference model).
+   * - G4
+     - A request that arrives in the last restore cycle lets input settle show for one or two cycles before restore returns.
+     - minor
+     - Stated in the datasheet, section 5. The channel sees a short input settle inside restore, which it tolerates.
+     - ``logic`` bench request cases.
+   * - G5
+     - An unknown ``restore_req`` after reset release makes the routed netlist's outputs unknown, while the RTL treats it as low. The reset test applies unknown inputs only while ``rst_n`` is low.
+     - minor
+     - None in CI. Silicon resolves the level. Both testbenches passed on the routed netlist in a run outside CI.
+     - ``logic`` bench (row ``logic_reset``) on the RTL.
+   * - G6
+     - The power-up deck releases ``rst_n`` 1 ms after the 10 ms supply ramp, earlier than a reading of the datasheet as 10 ms after the ramp.
+     - minor
+     - The datasheet states the release that was simulated.
+     - ``cosim`` bench (row ``powerup_error``).
+
+Checked with no fault found: reset in each state and shorter than a clock period, a request held across the reset release, the state lengths after release (6 edges, then 1536 and 1024 cycles), a request shorter than a clock period (dropped; the datasheet asks for two periods), the clock stopped through reset, registered pins with no decode glitch, false paths only on the two synchronised inputs, the timed reset removal path, the port order of d_cosim against ngspice's Icarus shim, the bridge threshold at half of ``vdig``, that the model's noise deck holds only the Verilog-A modules and the kit's MIM capacitors (so the comparison is not circular), and that each fit leaves its start values.

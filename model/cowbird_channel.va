@@ -97,19 +97,25 @@ endmodule
 
 // Everything that holds one amplifier input. The pseudo-resistor and the
 // hold element run from the gate to its outer terminal (vref for gp, out
-// for gn). The junctions run to vref, and so does a shunt, the rest of the
-// conductance that the network shows at the gate. Only the junctions carry
-// 4kTg. The elements' own noise lies far below 4kT/r_pseudo in the kit's
-// models, so it is fitted as a noise conductance of its own. The four
-// control pins select the rows of the state table.
+// for gn), and a shunt to vref takes the rest of the gate's DC conductance.
+// The gate network's conductance can rise with frequency, because its long
+// devices have capacitance along their channels. Up to two series R-C
+// branches to vref follow that rise, and a branch with no capacitance
+// carries no current. Every path on a gate sits within millivolts of
+// vref, so every resistor here carries 4kT/R and .noise counts 4kT Re(Y)
+// of the whole network. The four control pins select the rows of the
+// state table.
 module cowbird_gate(gate, outer, vref, restore_gp, restore_gn, settle_gp, settle_gn);
     inout gate, outer, vref, restore_gp, restore_gn, settle_gp, settle_gn;
     electrical gate, outer, vref, restore_gp, restore_gn, settle_gp, settle_gn;
+    electrical slow, fast;
 
     parameter real r_pseudo_gohm        = 1000.0   from (0:inf);
     parameter real g_shunt_ps           = 0.0      from [0:inf);
-    parameter real g_junction_ps        = 0.0      from [0:inf);
-    parameter real g_noise_ps           = 0.0      from [0:inf);
+    parameter real r_slow_branch_gohm   = 1000.0   from (0:inf);
+    parameter real c_slow_branch_ff     = 0.0      from [0:inf);
+    parameter real r_fast_branch_gohm   = 1000.0   from (0:inf);
+    parameter real c_fast_branch_ff     = 0.0      from [0:inf);
     parameter real i_leak_fa            = 0.0;
     parameter real r_input_settle_gohm  = 25.0     from (0:inf);
     parameter real r_output_settle_gohm = 2000.0   from (0:inf);
@@ -118,6 +124,7 @@ module cowbird_gate(gate, outer, vref, restore_gp, restore_gn, settle_gp, settle
     parameter real logic_width_v        = 0.05     from (0:inf);
 
     real rgp, rgn, sgp, sgn, restore, input_settle, output_settle, kt4;
+    real g_pseudo, g_slow, g_fast, g_restore, g_input_settle, g_output_settle;
 
     analog begin
         rgp = `LOGIC_LEVEL(V(restore_gp), logic_threshold_v, logic_width_v);
@@ -130,18 +137,36 @@ module cowbird_gate(gate, outer, vref, restore_gp, restore_gn, settle_gp, settle
         input_settle  = (1.0 - rgp) * rgn * sgp * (1.0 - sgn);
         output_settle = (1.0 - rgp) * (1.0 - rgn) * (1.0 - sgp) * sgn;
 
+        kt4             = 4.0 * `P_K * $temperature;
+        g_pseudo        = 1.0 / (r_pseudo_gohm * 1e9);
+        g_slow          = 1.0 / (r_slow_branch_gohm * 1e9);
+        g_fast          = 1.0 / (r_fast_branch_gohm * 1e9);
+        g_restore       = restore / r_switch;
+        g_input_settle  = input_settle / (r_input_settle_gohm * 1e9);
+        g_output_settle = output_settle / (r_output_settle_gohm * 1e9);
+
         // normal state paths, present in every state
-        kt4 = 4.0 * `P_K * $temperature;
-        I(gate, outer) <+ V(gate, outer) / (r_pseudo_gohm * 1e9);
-        I(gate, outer) <+ white_noise(kt4 * g_noise_ps * 1e-12, "element");
-        I(gate, vref)  <+ (g_shunt_ps + g_junction_ps) * 1e-12 * V(gate, vref);
-        I(gate, vref)  <+ white_noise(kt4 * g_junction_ps * 1e-12, "junction");
+        I(gate, outer) <+ g_pseudo * V(gate, outer);
+        I(gate, outer) <+ white_noise(kt4 * g_pseudo, "pseudo");
+        I(gate, vref)  <+ g_shunt_ps * 1e-12 * V(gate, vref);
+        I(gate, vref)  <+ white_noise(kt4 * g_shunt_ps * 1e-12, "shunt");
         I(gate, vref)  <+ i_leak_fa * 1e-15;
 
+        // branches along the long channels
+        I(gate, slow)  <+ g_slow * V(gate, slow);
+        I(gate, slow)  <+ white_noise(kt4 * g_slow, "slow branch");
+        I(slow, vref)  <+ ddt(c_slow_branch_ff * 1e-15 * V(slow, vref));
+        I(gate, fast)  <+ g_fast * V(gate, fast);
+        I(gate, fast)  <+ white_noise(kt4 * g_fast, "fast branch");
+        I(fast, vref)  <+ ddt(c_fast_branch_ff * 1e-15 * V(fast, vref));
+
         // restore and settle paths
-        I(gate, vref)  <+ restore * V(gate, vref) / r_switch;
-        I(gate, vref)  <+ input_settle * V(gate, vref) / (r_input_settle_gohm * 1e9);
-        I(gate, outer) <+ output_settle * V(gate, outer) / (r_output_settle_gohm * 1e9);
+        I(gate, vref)  <+ g_restore * V(gate, vref);
+        I(gate, vref)  <+ white_noise(kt4 * g_restore, "restore");
+        I(gate, vref)  <+ g_input_settle * V(gate, vref);
+        I(gate, vref)  <+ white_noise(kt4 * g_input_settle, "input settle");
+        I(gate, outer) <+ g_output_settle * V(gate, outer);
+        I(gate, outer) <+ white_noise(kt4 * g_output_settle, "output settle");
     end
 endmodule
 

@@ -55,10 +55,9 @@ cwm2  m2    vss   0.5f
 .ends cowbird_feedback_pr
 
 * ---------------------------------------------------------------- unit stacks
-* sixteen 0.55/20 nfet units in series on one gate and one well; the first
-* unit's drain may share a diffusion drawn by another device
-.subckt cowbird_feedback_stack16 d s g b drain_area=0.16 drain_perim=1.68
-xu1   d    g n1   b sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad={drain_area} as=0.16 pd={drain_perim} ps=1.68
+* sixteen 0.55/20 nfet units in series on one gate and one well
+.subckt cowbird_feedback_stack16 d s g b
+xu1   d    g n1   b sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xu2   n1   g n2   b sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xu3   n2   g n3   b sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xu4   n3   g n4   b sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
@@ -146,16 +145,27 @@ xprn   gn out  vref vss cowbird_feedback_pr
 
 * ---------------------------------------------------------------- hold elements
 * Below about 27 C no zero-biased channel or junction holds a gate, so each
-* gate also has a bias-tracking element beside its pseudo-resistor. It is
-* two 16-unit nfet stacks, the gate-side one set from vref in a p-well on
-* vref, the outer one set from the outer terminal in a p-well there. Each
-* stack carries at most 16 fA when its own reference is the source, so the
-* output swing cannot drive the element further, and near 0 V it is about
-* 3 Tohm at tt. Its gate-side unit shares the switch's drain
-* diffusion, so the gate still touches one n+ diffusion.
-xhpa   gp  hp   hhv  vref cowbird_feedback_stack16 drain_area=0 drain_perim=0
+* gate also has a bias-tracking element beside its pseudo-resistor. A plain
+* pfet unit at the gate leads into two 16-unit nfet stacks, the gate-side
+* one set from vref in a p-well on vref, the outer one set from the outer
+* terminal in a p-well there. Each stack carries at most 16 fA when its own
+* reference is the source, so the output swing cannot drive the element
+* further.
+*
+* The pfet unit keeps the stacks' junctions off the gate. At 70 C each node
+* inside a stack conducts several pS to its well, and a gate wired straight
+* to a stack saw 7 to 8 pS through its first unit, with the thermal noise of
+* that conductance. The pfet carries about 13 fA at 27 C and is off at
+* 70 C, where it adds about 0.25 pS, mostly its drain edge. Its drain shares
+* the pseudo-resistor's p+ drain, so the gate still touches one n+ and one
+* p+ diffusion.
+xhpp   gp  hpw  hpg  vref sky130_fd_pr__pfet_01v8 w=0.55 l=20
++ ad=0 as=0.16 pd=0 ps=1.68                         $ unit of xrhw; plain, as an lvt unit leaks pA at 70 C with no drive
+xhpa   hpg hp   hhv  vref cowbird_feedback_stack16
 xhpb   hp  vref hhv  vref cowbird_feedback_stack16
-xhna   gn  hn   hhv  vref cowbird_feedback_stack16 drain_area=0 drain_perim=0
+xhnp   gn  hpw  hng  vref sky130_fd_pr__pfet_01v8 w=0.55 l=20
++ ad=0 as=0.16 pd=0 ps=1.68                         $ matches xhpp
+xhna   hng hn   hhv  vref cowbird_feedback_stack16
 xhnb   hn  out  hho  out  cowbird_feedback_stack16
 
 * ---------------------------------------------------------------- gate switches
@@ -221,8 +231,8 @@ xspb   mp   vref hvr  vref cowbird_feedback_stack12n
 * Every current is a copy of the bias through the OTA's pbias, so each
 * element's resistance, near UT / I, follows the trimmed poly resistor and
 * not the temperature. All units are 0.55/20 in weak inversion.
-xsrc   nb   pbias vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68        $ about 1.3 nA
-xbase  nb   nb   vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 m=52   $ 26 pA a unit
+xsrc   nb   pbias vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68        $ about 2.6 nA at tt
+xbase  nb   nb   vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 m=52   $ 51 pA a unit at tt
 
 * sinks, one unit each
 xkvr   pvr  nb   vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
@@ -231,6 +241,29 @@ xksn   psn  nb   vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.1
 xksq   gsq  nb   vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xkhv   phv  nb   vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xkho   pho  nb   vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+
+* sink of the hold pfets, twenty units in series acting as one 400 um
+* device, about 3 pA
+xkw1   hpw  nb   kw1  vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xkw2   kw1  nb   kw2  vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xkw3   kw2  nb   kw3  vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xkw4   kw3  nb   kw4  vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xkw5   kw4  nb   kw5  vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xkw6   kw5  nb   kw6  vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xkw7   kw6  nb   kw7  vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xkw8   kw7  nb   kw8  vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xkw9   kw8  nb   kw9  vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xkw10  kw9  nb   kw10 vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xkw11  kw10 nb   kw11 vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xkw12  kw11 nb   kw12 vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xkw13  kw12 nb   kw13 vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xkw14  kw13 nb   kw14 vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xkw15  kw14 nb   kw15 vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xkw16  kw15 nb   kw16 vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xkw17  kw16 nb   kw17 vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xkw18  kw17 nb   kw18 vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xkw19  kw18 nb   kw19 vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xkw20  kw19 nb   vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 
 * pfet mirrors into the nfet replicas
 xdvr   pvr  pvr  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
@@ -244,8 +277,8 @@ xmhv   hhv  phv  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.1
 xdho   pho  pho  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xmho   hho  pho  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 
-* replicas: 0.13 pA a unit for the hold stacks, 0.26 pA for the gn settle
-* stacks and 3.2 pA for the gp settle stacks
+* replicas at tt: 0.30 pA a unit for the hold stacks, 0.61 pA for the gn
+* settle stacks and 7.6 pA for the input settle stacks
 xrvr   hvr  hvr  vref vref sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 m=100
 xror   hor  hor  out  out  sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 m=100   $ p-well on out
 xrsn   gsn  gsn  vref vref sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 m=8
@@ -253,12 +286,18 @@ xrhv   hhv  hhv  vref vref sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 p
 xrho   hho  hho  out  out  sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 m=200   $ p-well on out
 xrsq   gsq  gsq  vref vdd  sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 m=8
 
+* Replica of the hold pfets, in its own well on vref, about 13 fA a unit at
+* 27 C. At 70 C its drain junctions carry most of the sink current, which
+* leaves the hold pfets off where the gate junctions already hold the gates.
+xrhw   hpw  hpw  vref vref sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 m=200
+
 * ---------------------------------------------------------------- well diodes
 * estimated areas
-xwvr   vss vref sky130_fd_pr__model__parasitic__diode_pd2nw area=40 perim=40    $ n-wells on vref
-xdvr   vss vref sky130_fd_pr__model__parasitic__diode_ps2dn area=900 perim=150  $ deep n-well under the p-well on vref
-xdpo   vss out  sky130_fd_pr__model__parasitic__diode_ps2dn area=600 perim=110  $ deep n-well under the p-well on out, tied to out
-xwvd   vss vdd  sky130_fd_pr__model__parasitic__diode_pd2nw area=60 perim=60    $ n-well of the pfet mirrors
+xwvr   vss vref sky130_fd_pr__model__parasitic__diode_pd2nw area=100 perim=100   $ n-wells on vref at the gates, each with xin and a hold pfet
+xwhw   vss vref sky130_fd_pr__model__parasitic__diode_pd2nw area=5800 perim=850  $ n-well of xrhw, 200 units at 1.4 by 20.5 um
+xdpv   vss vref sky130_fd_pr__model__parasitic__diode_ps2dn area=900 perim=150   $ deep n-well under the p-well on vref
+xdpo   vss out  sky130_fd_pr__model__parasitic__diode_ps2dn area=600 perim=110   $ deep n-well under the p-well on out, tied to out
+xwvd   vss vdd  sky130_fd_pr__model__parasitic__diode_pd2nw area=60 perim=60     $ n-well of the pfet mirrors
 
 * ---------------------------------------------------------------- parasitic estimates
 cbinp  inp  vss 200f   $ bottom plates of 100 units, 120 um square of metal3

@@ -29,33 +29,19 @@ def write_run(folder, values=VALUES, extracted=True):
     (folder / "netlists" / "cowbird_bias.schematic.spice").write_text("*\n")
     if extracted:
         (folder / "netlists" / "cowbird_ota.spice").write_text("*\n")
-    for corner, g in (("tt", 0.4), ("ff", 3.55)):
+    for corner, gate in (("tt", 1.7), ("ff", 4.88)):
         log = folder / "spec" / "noise" / corner
         log.mkdir(parents=True)
-        (log / "run.log").write_text(f"op check: ibias\ng_gp_ps = {g}\ng_gn_ps = {g}\n")
+        (log / "post.log").write_text(f"noise_uvrms = 9\namplifier_noise_uvrms = 1.6\n"
+                                      f"gate_noise_uvrms = {gate}\ng_gp_ps = 0.8\n")
+    for bench in ("ac", "noise", "cmrr", "supply"):
+        deck = folder / "spec" / bench / "tt"
+        deck.mkdir(parents=True, exist_ok=True)
+        (deck / "cells.spice").write_text(".subckt cowbird_ota vdd vss\n.ends\n")
+    deck = folder / "spec" / "startup" / "tt"
+    deck.mkdir(parents=True)
+    (deck / "cells.spice").write_text(".subckt cowbird_bias vdd vss\n.ends\n")
     return folder
-
-
-# ---------------------------------------------------------------- arithmetic
-
-def test_junction_noise_known_answer():
-    # 1 pS at 70 C through 17.9 pF gives 1.73 uVrms from 0.5 to 250 Hz
-    assert budget.junction_noise_uvrms(1e-12, 70.0, cin_f=17.9e-12) == pytest.approx(1.73, abs=0.01)
-
-
-def test_junction_noise_scales_with_root_conductance():
-    one = budget.junction_noise_uvrms(1e-12, 27.0)
-    four = budget.junction_noise_uvrms(4e-12, 27.0)
-    assert four == pytest.approx(2 * one)
-
-
-def test_loop_gain_error_known_answer():
-    # 80 dB open loop with a feedback factor of 1/120
-    assert budget.loop_gain_error_db(80.0, 1 / 120) == pytest.approx(-0.1036, abs=2e-4)
-
-
-def test_loop_gain_error_sign():
-    assert budget.loop_gain_error_db(60.0, 0.01) < budget.loop_gain_error_db(80.0, 0.01) < 0
 
 
 # ---------------------------------------------------------------- worst value
@@ -84,7 +70,15 @@ def test_report_from_a_run(tmp_path):
 
 def test_schematic_tag(tmp_path):
     run = runs.Run(write_run(tmp_path / "run", extracted=False))
-    assert run.netlist_tag() == "schematic"
+    assert run.netlist_tag("ac") == "schematic"
+
+
+def test_tag_follows_the_bench(tmp_path):
+    run = runs.Run(write_run(tmp_path / "run"))
+    assert run.netlist_tag("ac") == "extracted cowbird_ota, other blocks schematic"
+    assert run.netlist_tag("startup") == "schematic"
+    with pytest.raises(runs.RunError):
+        run.netlist_tag("psrr")
 
 
 def test_missing_values_fail(tmp_path):
@@ -116,15 +110,23 @@ def test_missing_row_fails(tmp_path):
         budget.report([run])
 
 
-def test_missing_junction_figures_fail(tmp_path):
+def test_missing_noise_parts_fail(tmp_path):
     folder = write_run(tmp_path / "run")
-    (folder / "spec" / "noise" / "ff" / "run.log").write_text("noise run cut short\n")
-    with pytest.raises(runs.RunError, match="junction"):
+    (folder / "spec" / "noise" / "ff" / "post.log").write_text("noise_uvrms = 9\n")
+    with pytest.raises(runs.RunError, match="amplifier_noise_uvrms"):
         budget.report([runs.Run(folder)])
+
+
+def test_noise_parts_reported(tmp_path):
+    text = budget.report([runs.Run(write_run(tmp_path / "run"))])
+    gate = [line for line in text.splitlines() if line.startswith("Gate networks") and " ff " in line]
+    assert gate and "4.88" in gate[0]
 
 
 def test_figures_skip_words(tmp_path):
     folder = write_run(tmp_path / "run")
+    (folder / "spec" / "noise" / "ff" / "run.log").write_text("gate check: gp 0.1 mV\nvalue = x\n")
     figures = runs.Run(folder).figures("noise", "ff")
-    assert figures == {"g_gp_ps": 3.55, "g_gn_ps": 3.55}
+    assert figures == {"noise_uvrms": 9, "amplifier_noise_uvrms": 1.6,
+                       "gate_noise_uvrms": 4.88, "g_gp_ps": 0.8}
     assert all(math.isfinite(value) for value in figures.values())

@@ -35,6 +35,8 @@ def write_run(folder):
     (folder / "spec" / "values.csv").write_text(VALUES)
     (folder / "spec" / "table.md").write_text(TABLE)
     (folder / "spec" / "ac" / "tt" / "cells.spice").write_text(".subckt cowbird_ota a b\n.ends\n")
+    (folder / "spec" / "cmrr" / "tt").mkdir(parents=True)
+    (folder / "spec" / "cmrr" / "tt" / "cells.spice").write_text(".subckt cowbird_bias a b\n.ends\n")
     (folder / "netlists").mkdir()
     (folder / "netlists" / "cowbird_ota.spice").write_text("*\n")
     return runs.Run(folder)

@@ -12,8 +12,6 @@ from cowbird import model, rawfile
 from cowbird.model import ModelError
 from cowbird.rawfile import Plot
 
-KT4_27C = 4 * model.BOLTZMANN * (27 + model.KELVIN)
-
 
 def close(value, expected, tolerance):
     return abs(value - expected) <= tolerance * abs(expected)
@@ -84,18 +82,87 @@ def test_trim_fit_rejects_a_dead_code():
         model.fit_trim(np.arange(32), currents)
 
 
-def test_pseudo_resistance_fit():
-    volts = np.linspace(-10e-3, 10e-3, 11)
-    amps = 2e-17 + volts / 920e9 + 3e-13 * volts ** 2 + 4e-11 * volts ** 3
-    conductance, offset = model.fit_element(volts, amps)
-    assert close(1 / conductance, 920e9, 0.001)
-    assert close(offset, 2e-17, 0.01)
+GATE_CONDUCTANCE = 1.1e-12
+GATE_BRANCHES    = ((610e9, 58e-15), (190e9, 13e-15))
 
 
-def test_noise_conductance_fit():
-    freq = np.logspace(-1, 1, 11)
-    density = np.sqrt(KT4_27C * 0.08e-12 * (1 + (freq / 3.0) ** 2))
-    assert close(model.fit_noise_conductance(freq, density, 27.0), 0.08e-12, 0.01)
+def gate_admittance(freq, conductance=GATE_CONDUCTANCE, branches=GATE_BRANCHES):
+    omega = 2 * np.pi * freq
+    admittance = np.full(freq.shape, conductance, dtype=complex) + 1j * omega * 20e-12
+    for resistance, capacitance in branches:
+        admittance += 1 / (resistance + 1 / (1j * omega * capacitance))
+    return admittance
+
+
+def test_admittance_fit():
+    freq = np.logspace(-1, 3, 41)
+    fitted, top = model.fit_admittance(freq, gate_admittance(freq), GATE_CONDUCTANCE)
+    assert close(top, 1e3, 1e-9)
+    for name, (resistance, capacitance) in zip(model.BRANCHES, GATE_BRANCHES):
+        assert close(fitted[f"r_{name}_branch_gohm"], 1e-9 * resistance, 0.02)
+        assert close(fitted[f"c_{name}_branch_ff"], 1e15 * capacitance, 0.02)
+
+
+def test_admittance_fit_of_one_branch_leaves_the_other_unused():
+    freq = np.logspace(-1, 3, 41)
+    admittance = gate_admittance(freq, branches=GATE_BRANCHES[:1])
+    fitted, _ = model.fit_admittance(freq, admittance, GATE_CONDUCTANCE)
+    assert close(fitted["r_slow_branch_gohm"], 610.0, 0.02)
+    assert close(fitted["c_slow_branch_ff"], 58.0, 0.02)
+    assert fitted["c_fast_branch_ff"] == 0.0
+    assert fitted["r_fast_branch_gohm"] == model.UNUSED_BRANCH_GOHM
+
+
+def test_flat_admittance_needs_no_branch():
+    freq = np.logspace(-1, 3, 41)
+    admittance = gate_admittance(freq, branches=()) * (1 + 0.03 * np.sin(np.log(freq)))
+    fitted, _ = model.fit_admittance(freq, admittance, GATE_CONDUCTANCE)
+    assert fitted["c_slow_branch_ff"] == 0.0 and fitted["c_fast_branch_ff"] == 0.0
+
+
+def test_admittance_fit_reads_the_branches_back():
+    freq = np.logspace(-1, 3, 41)
+    fitted, _ = model.fit_admittance(freq, gate_admittance(freq), GATE_CONDUCTANCE)
+    values = {"r_pseudo_gohm": 1e-9 / GATE_CONDUCTANCE} | fitted
+    for point in (0.5, 10.0, 250.0):
+        expected = gate_admittance(np.array([point]))[0].real
+        assert close(model.gate_conductance(values, point), expected, 0.01)
+
+
+def test_admittance_fit_with_a_dc_conductance_twice_too_large_fails():
+    freq = np.logspace(-1, 3, 41)
+    with pytest.raises(ModelError):
+        model.fit_admittance(freq, gate_admittance(freq), 2 * GATE_CONDUCTANCE)
+
+
+def test_admittance_fit_that_misses_fails():
+    freq = np.logspace(-1, 3, 41)
+    step = 1 + 2 / (1 + np.exp(-(np.log10(freq) - 1) / 0.03))
+    with pytest.raises(ModelError):
+        model.fit_admittance(freq, GATE_CONDUCTANCE * step, GATE_CONDUCTANCE)
+
+
+def test_admittance_fit_stops_where_the_real_part_falls():
+    freq = np.logspace(-1, 3, 41)
+    admittance = gate_admittance(freq) * (1 - (freq / 300) ** 2)
+    fitted, top = model.fit_admittance(freq, admittance, GATE_CONDUCTANCE)
+    assert 40 < top < 200
+    assert close(fitted["r_slow_branch_gohm"], 610.0, 0.1)
+
+
+def test_admittance_that_falls_early_fails():
+    freq = np.logspace(-1, 3, 41)
+    admittance = gate_admittance(freq) * (1 - (freq / 20) ** 2)
+    with pytest.raises(ModelError):
+        model.fit_admittance(freq, admittance, GATE_CONDUCTANCE)
+
+
+def test_admittance_fit_rejects_a_negative_real_part():
+    freq = np.logspace(-1, 3, 41)
+    admittance = gate_admittance(freq)
+    admittance[20] = -admittance[20].real + 1j * admittance[20].imag
+    with pytest.raises(ModelError):
+        model.fit_admittance(freq, admittance, GATE_CONDUCTANCE)
 
 
 def test_swing_fit():
@@ -121,51 +188,6 @@ def test_capacitance_that_moves_fails():
 
 # ---------------------------------------------------------------- block results
 
-def sweep_plot(volts, amps):
-    return Plot("sweep", "DC transfer characteristic", ("real",),
-                ["v(v-sweep)", "v(gp)", "i(vgp)"], ["voltage", "voltage", "current"],
-                {"v(v-sweep)": volts, "v(gp)": volts, "i(vgp)": amps})
-
-
-def write_sweep(folder, stem, conductance=1e-12):
-    step = model.SWEEP_STEP_MV * 1e-3
-    points = model.SWEEP_MV // model.SWEEP_STEP_MV + 1
-    for side, sign in (("down", -1), ("up", 1)):
-        volts = model.VREF + sign * step * np.arange(points)
-        rawfile.write(folder / f"{stem}_{side}.raw",
-                      [sweep_plot(volts, -conductance * (volts - model.VREF))])
-
-
-def test_sweep_reads_back(tmp_path):
-    write_sweep(tmp_path, "gate_normal_gp")
-    volts, amps = model.read_sweep(tmp_path, "gate_normal_gp", "v(gp)", "i(vgp)")
-    conductance, _ = model.fit_element(volts, amps)
-    assert close(conductance, 1e-12, 1e-6)
-
-
-def test_missing_sweep_fails(tmp_path):
-    write_sweep(tmp_path, "gate_normal_gp")
-    (tmp_path / "gate_normal_gp_up.raw").unlink()
-    with pytest.raises(ModelError):
-        model.read_sweep(tmp_path, "gate_normal_gp", "v(gp)", "i(vgp)")
-
-
-def test_truncated_sweep_fails(tmp_path):
-    write_sweep(tmp_path, "gate_normal_gp")
-    path = tmp_path / "gate_normal_gp_up.raw"
-    path.write_bytes(path.read_bytes()[:-20])
-    with pytest.raises(ModelError):
-        model.read_sweep(tmp_path, "gate_normal_gp", "v(gp)", "i(vgp)")
-
-
-def test_short_sweep_fails(tmp_path):
-    volts = model.VREF + 1e-3 * np.arange(3)
-    for side in ("down", "up"):
-        rawfile.write(tmp_path / f"gate_normal_gp_{side}.raw", [sweep_plot(volts, 0 * volts)])
-    with pytest.raises(ModelError):
-        model.read_sweep(tmp_path, "gate_normal_gp", "v(gp)", "i(vgp)")
-
-
 def test_values_read():
     log = "Doing analysis\nvalue ibias_ua 1.0009\nvalue offset_uv -8.3\n"
     assert model.read_values(log, ["ibias_ua", "offset_uv"]) == {"ibias_ua": 1.0009,
@@ -189,9 +211,55 @@ def test_garbled_or_missing_value_fails(log):
 def test_sections_come_from_the_noise_bench():
     bench = model.NOISE_BENCH.read_text()
     assert "rep    sigp  inp   51k noisy=0" in model.bench_section(bench, "electrodes")
-    assert "xinrn" in model.bench_section(bench, "junction replicas")
+    assert "vdig" in model.bench_section(bench, "supplies")
     with pytest.raises(ModelError):
         model.bench_section(bench, "no such section")
+
+
+def test_gate_deck_holds_the_inputs_and_drives_one_source_at_a_time():
+    deck = model.gate_deck("/run/header.spice", "/run/cells.spice", 1.8)
+    assert "vinp   inp   0     0" in deck and "51k" not in deck
+    runs = deck.split("ac dec")[:-1]
+    assert len(runs) == len(model.STATES) * len(model.DRIVES)
+    for run, (_, driven, _, _) in zip(runs, model.DRIVES * len(model.STATES)):
+        drives = [line for line in run.splitlines()[-3:] if line.startswith("alter @")]
+        assert drives == [f"alter @{source}[acmag] = {int(source == driven)}"
+                          for _, source, _, _ in model.DRIVES]
+
+
+def admittance_plot(freq, current, values):
+    return Plot("ac", "AC Analysis", ("complex",), ["frequency", current],
+                ["frequency", "current"], {"frequency": freq + 0j, current: values})
+
+
+def test_admittance_reads_back(tmp_path):
+    freq = np.logspace(-3, 3, 61)
+    rawfile.write(tmp_path / "gate_normal_gp.raw",
+                  [admittance_plot(freq, "i(vgp)", -gate_admittance(freq))])
+    read_freq, admittance = model.read_admittance(tmp_path, "gate_normal_gp", "i(vgp)", -1)
+    assert np.allclose(read_freq, freq) and np.allclose(admittance, gate_admittance(freq))
+
+
+@pytest.mark.parametrize("freq", [np.logspace(-1, 3, 41), np.logspace(-3, 2, 51)])
+def test_admittance_on_another_grid_fails(tmp_path, freq):
+    rawfile.write(tmp_path / "gate_normal_gp.raw",
+                  [admittance_plot(freq, "i(vgp)", -gate_admittance(freq))])
+    with pytest.raises(ModelError):
+        model.read_admittance(tmp_path, "gate_normal_gp", "i(vgp)", -1)
+
+
+def test_missing_admittance_fails(tmp_path):
+    with pytest.raises(ModelError):
+        model.read_admittance(tmp_path, "gate_normal_gp", "i(vgp)", -1)
+
+
+def test_truncated_admittance_fails(tmp_path):
+    freq = np.logspace(-3, 3, 61)
+    path = tmp_path / "gate_normal_gp.raw"
+    rawfile.write(path, [admittance_plot(freq, "i(vgp)", -gate_admittance(freq))])
+    path.write_bytes(path.read_bytes()[:-20])
+    with pytest.raises(ModelError):
+        model.read_admittance(tmp_path, "gate_normal_gp", "i(vgp)", -1)
 
 
 def test_channel_deck_changes_only_the_include():

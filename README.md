@@ -6,9 +6,9 @@ cowbird-afe is the ECG input channel of a wearable Holter chip on SKY130. It is 
 
 Each electrode drives a 20 pF input capacitor, and a 200 fF capacitor closes the loop, so the gain is the ratio of 100 identical MIM units to one. The amplifier is a two-stage Miller OTA: a weak-inversion lvt PMOS input pair with its well on the tail, split-length lvt NMOS loads, and a compensation capacitor from the output to the split node of the output-side load (indirect compensation). A class-A output stage drives the load, and a constant-gm beta multiplier with a five-bit trim biases both stages. The OTA core is drawn in Magic (`layout/cowbird_ota.tcl`), and every channel bench simulates its extraction.
 
-In normal operation each amplifier input (`gp`, `gn`) is held at its DC level by back-to-back pfet pseudo-resistors and by a hold element of two long nfet stacks whose gates are set from replicas of the bias current. The hold element gives each input 3 to 11 Tohm near 0 V (about 40 Tohm at ff), so the inputs sit within 0.2 mV of `vref` even at 0 C, where no zero-biased junction or channel conducts. Each of its stacks carries at most about 16 fA when its own reference is the source, so the output swing cannot drive it further. Every junction that touches an input returns to `vref`.
+In normal operation each amplifier input (`gp`, `gn`) is held at its DC level by back-to-back pfet pseudo-resistors and by a hold element. The hold element is a long plain pfet at the gate, biased from a replica to carry about 13 fA at 27 C, in front of two long nfet stacks whose gates are set from replicas of the bias current. It keeps the inputs within 0.4 mV of `vref` at 0 C, where no zero-biased junction or channel conducts, and the pfet turns off at 70 C, so the stacks' leaky inner nodes never reach the gate. Each stack carries at most about 16 fA when its own reference is the source, so the output swing cannot drive it further. Every junction that touches an input returns to `vref`.
 
-After power-up or an electrode step the inputs would settle through these paths for minutes, so four control states, driven by the host's logic, restore them. Restore holds `gp`, `gn` and `out` on `vref` with the output driver off. Input settle lets both inputs settle onto matched weak paths to `vref` while `out` is still held, so that both carry the same mains common mode when the loop closes. Output settle closes the loop with a weak path across Cf, so the output baseline converges while the signal passes. Normal leaves the pseudo-resistors and hold elements. Each gate touches one switch diffusion, which the hold element shares, and every settle path sits behind that switch.
+After power-up or an electrode step the inputs would settle through these paths for minutes, so four control states, driven by the host's logic, restore them. Restore holds `gp`, `gn` and `out` on `vref` with the output driver off. Input settle lets both inputs settle onto matched weak paths to `vref` while `out` is still held, so that both carry the same mains common mode when the loop closes. Output settle closes the loop with a weak path across Cf, so the output baseline converges while the signal passes. Normal leaves the pseudo-resistors and hold elements. Each gate touches one n+ switch diffusion and one p+ diffusion, which the pseudo-resistor and the hold pfet share, and every settle path sits behind the switch.
 
 ```
  inp --[electrode]--+                  +----------------------------+
@@ -43,8 +43,9 @@ The blocks and their ports are as follows.
 | `cowbird_output` | `vdd vss in out pbias off` | `spice/cowbird_output.spice` |
 | `cowbird_feedback` | `inp inn gp gn out vref restore_gp restore_gn settle_gp settle_gn vdd pbias vss` | `spice/cowbird_feedback.spice` |
 | `cowbird_channel` | `vdd vss inp inn vref out restore_gp restore_gn settle_gp settle_gn code0 code1 code2 code3 code4` | `spice/cowbird_channel.spice` (top, included by the benches) |
+| `cowbird_control` | `clk rst_n load code_in[4:0] restore_req code[4:0] restore_gp restore_gn settle_gp settle_gn` | `rtl/cowbird_control.sv` (sky130hd on `vdig`, 1.024 kHz) |
 
-The control pins take these levels in each state. The recovery bench drives them for 4, 1536 and 1024 cycles of 1.024 kHz in restore, input settle and output settle.
+The control pins take these levels in each state. `cowbird_control` holds restore through reset and, once `rst_n` is released (through a two-flip-flop synchroniser), runs restore, input settle and output settle for 4, 1536 and 1024 cycles of 1.024 kHz, then normal. A `restore_req` held high returns the channel to restore, and the sequence restarts when it falls. The same logic holds the trim register, 16 after reset and loaded from `code_in` on `load`.
 
 | State | `restore_gp` | `restore_gn` | `settle_gp` | `settle_gn` |
 |---|---|---|---|---|
@@ -103,7 +104,7 @@ The figures below come from `signoff run signoff/cowbird.toml` as `.ci/run` ran 
 | Noise, stretch | at most 4 uVrms | 5.08 uVrms | ff | `noise` | not met (printed only) |
 | PSRR at 50 Hz, stretch | at least 60 dB | 69.0 dB | sf | `psrr` | met |
 
-The model, the control logic and its flow, the budget and the datasheet are not built yet. Every row that is not met, and every part that is not built, is listed with its reason in `signoff/pending`. The design notes record the three attempts behind each recovery row.
+Every row that is not met is listed with its reason in `signoff/pending`, and the design notes record the three attempts behind each recovery row. The datasheet, `doc/datasheet.md`, gives every row with its minimum, typical and maximum over the corners.
 
 ## 3. Use
 
@@ -114,9 +115,11 @@ make tb CORNER=ss TEMP=0     # every bench at one corner (TEMP is optional)
 make check                   # short tests, signoff run on each configuration, and the pending list
 ```
 
-`make trim CORNER=ff` runs the trim search at 27 C and records the untrimmed and trimmed current in `runs/`. `make layout` draws the OTA core and signs it off (DRC, LVS, extraction, its open-loop row and its planted fault), and `make pex` runs the benches on the extracted core. `make test` runs the short tests alone. `make budget`, `ecg` and `datasheet` stop with a message naming their pending entry.
+`make trim CORNER=ff` runs the trim search at 27 C and records the untrimmed and trimmed current in `runs/`. `make layout` draws the OTA core and signs it off (DRC, LVS, extraction, its open-loop row and its planted fault), and `make pex` runs the benches on the extracted core. `make test` runs the short tests alone. `make flow` takes `cowbird_control` through the OpenROAD flow and prints its slack and violations.
 
-The project needs ngspice 45, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, Python 3.11 or later with NumPy and pytest (`.ci/run` makes a virtual environment under `build/`), and `signoff`, the sign-off command that judges every row of the specification (`signoff help`). Only a run whose last line reads SIGNOFF PASS is signed off. The present state ends in SIGNOFF OPEN, with the open items in `signoff/pending`. A run leaves its figures in `build/signoff/cowbird/spec/table.md` and `values.csv`, and each bench's deck and log beside them.
+`make budget` prints the gain error, noise, CMRR and current of the last sign-off run, each tagged with the netlist it came from (schematic, extracted OTA core, or model) and naming its run; with no run yet it runs its own benches at the five corners first. `make ecg CORNER=tt` fits the model at that corner and runs a ten-second ECG-like record on it (300 mV of electrode offset, 100 mVpp of 50 Hz common mode), prints the output's gain, baseline and mains residue, records them in `runs/ecg_<corner>.txt` and plots `doc/ecg.png`. `make datasheet` writes `doc/datasheet.md` and its plots from the last sign-off run, the model's fit and the flow's reports, running the sign-off first where there is no run.
+
+The project needs ngspice 45 (with d_cosim), Magic, netgen and KLayout, OpenVAF, Icarus Verilog, Yosys, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), the SKY130 PDK under `$PDK_ROOT`, Python 3.11 or later with NumPy, SciPy, Matplotlib and pytest (`.ci/run` makes a virtual environment under `build/`), and `signoff`, the sign-off command that judges every row of the specification (`signoff help`). Only a run whose last line reads SIGNOFF PASS is signed off. The present state ends in SIGNOFF OPEN, with the open items in `signoff/pending`. A run leaves its figures in `build/signoff/cowbird/spec/table.md` and `values.csv`, and each bench's deck and log beside them.
 
 ## 4. Files
 
@@ -125,7 +128,10 @@ The project needs ngspice 45, Magic, netgen and KLayout, the SKY130 PDK under `$
 | `spice/` | One hand-written subcircuit a block |
 | `bench/` | ngspice testbenches, one a bench |
 | `layout/` | Magic script of the OTA core, and the script that draws its PNG |
-| `cowbird/` | Python: raw-file reader, noise integration, channel spectrum, recovery figures, trim search |
+| `rtl/` | `cowbird_control` and its Icarus testbenches |
+| `flow/` | OpenROAD flow configuration and constraints of `cowbird_control` |
+| `model/` | Verilog-A model of the channel |
+| `cowbird/` | Python: raw-file reader, noise integration, channel spectrum, recovery figures, trim search, model fit and ECG record, logic and flow readers, budget and datasheet writers |
 | `tests/` | Short tests, `cases/` written here, `faults/` planted faults |
 | `signoff/` | Configurations, the copied limits, `pending` |
 | `runs/` | Records of runs made by hand outside CI (corner crossings, trim) |

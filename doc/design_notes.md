@@ -86,7 +86,21 @@ The spread comes from the replicas: their drain junctions leak at 70 C, which we
 
 **A weakly held settle node at ss.** With the output settle twin in place, `ap` was held in the normal state only by that twin's fA, and one of the element bench's operating points at ss fell back to a transient one. A clamp like the one on `an` now holds `ap` on `vref` while its switch is open. The element bench also sweeps gp in 1 mV steps from vref outward, so each point starts from its neighbour, and takes the resistance over plus and minus 10 mV, because at 0 C the currents at 1 mV lie near ngspice's resolution.
 
-**Junction noise counted.** With generators sized from replicas of the gate junctions, the noise reads 5.07 uVrms at ff and 4.13 at fs, against 1.84 and 1.75 from `.noise` alone (noise bench). The switch and the hold element share one n+ diffusion at each gate, which keeps the total under 6 uVrms.
+**Junction noise counted.** With generators sized from replicas of the gate junctions, the noise reads 5.07 uVrms at ff and 4.13 at fs, against 1.84 and 1.75 from `.noise` alone (noise bench). The switch and the hold element share one n+ diffusion at each gate, which keeps the total under 6 uVrms. This count was incomplete, see the next note.
+
+**The gate networks' noise was undercounted.** `.noise` gives the whole network at each gate only about 1% of 4kT times its conductance: the pseudo-resistor element alone at ff showed a zero-bias slope of 1.64 pS and a noise-equivalent conductance of 1.2e-4 pS, because its slope comes from junctions and leakage paths that the kit's models leave silent. Every path at a gate sits within millivolts of `vref`, so the current noise into the gate is 4kT times the real part of its admittance. The noise bench now measures that admittance on a replica of the network in the normal state at each corner, together with the transfer from a gate current to the input, and adds 4kT Re(Y) at both gates to `.noise` (junction replicas no longer needed). On the network of the previous note this read 8.52 uVrms at ff and 6.78 at fs, over the 6 uVrms limit, because each gate saw 11 to 14.5 pS.
+
+The hold element was the cause. At 70 C each node inside an nfet stack leaks 2 to 4.5 pS to its well, and the gate, wired to the stack's first unit, saw that leakage through a channel of 13 to 20 pS. Two attempts were made (Re(Y) into `gp` at fs, 0.5, 10 and 250 Hz, AC on the network alone).
+
+| Attempt | Change | Re(Y) at fs (pS) | Re(Y) at ff (pS) | Gate offset at ss and sf | `gate_sag` worst |
+|---|---|---|---|---|---|
+| 0 | stack at the gate | 11.5 / 11.6 / 14.5 | 11.0 / 11.0 / 13.4 | under 0.02 mV | 0.11 mV (fs) |
+| 1 | hold stacks' sinks cut to a tenth | 9.5 / 9.6 / 10.5 | 7.8 / 7.8 / 7.4 | under 0.02 mV | 0.13 mV (fs) |
+| 2 | plain pfet unit between gate and stacks, own weak bias | 4.0 / 4.0 / 4.0 | 3.8 / 3.8 / 3.8 | under 0.02 mV | 0.31 mV (fs) |
+
+Attempt 1 failed because the hold mirror's lvt pfets pass 82 to 125 pA at fs and 70 C whatever the sink does, and a plain nfet unit with no drive still conducts about 5 pS at ff behind the same leaky nodes. Attempt 2 is kept. A 0.55/20 plain pfet sits at each gate, its drain sharing the pseudo-resistor's p+ drain. A 200-unit replica fed by a sink of 20 lvt units in series sets its gate for about 13 fA at 27 C and 9 fA at sf, 0 C (0.4 to 0.5 pS). At 70 C the replica's drain junctions take almost all of the sink current, so the pfet has 15 to 20 mV of drive and is off, and what remains is its drain edge, about 0.25 pS, which the kit charges by width even with a shared diffusion. An lvt unit would leak pA at 70 C with no drive. The noise now reads 2.32 uVrms at tt and 5.18 at ff (noise bench, five corners). The replica's bias node takes about 1 s at tt and 1.5 s at 0 C to settle after a supply ramp, so the pfet is not yet on early in input settle and is settled well before normal starts at 2.5 s.
+
+**Replica bias for the admittance.** The noise bench's replica network first took its `pbias` from the channel, and the shared node coupled the replica into the channel's operating point, which failed at ss and sf (gates 0.1 to 0.4 V off). The replica has its own bias core and a kit pfet diode in place of the OTA's reference, as the pseudo-resistor bench does, and a check fails the run when its `pbias` is more than 2 mV from the channel's. At 27 C and below, Re(Y) above 100 Hz moves by up to 40% with the operating point the solver lands on, within 0.3 mV; the band figure moves by at most 1.7%, because the gate term falls as 1/f squared.
 
 ## 5. OTA layout
 
@@ -100,15 +114,19 @@ The spread comes from the replicas: their drain junctions leak at 70 C, which we
 
 ## 6. Model
 
-**Gate noise is not 4kT over the pseudo-resistance.** The first fit gave each gate element the thermal noise of its DC slope. The kit's pfet and nfet elements near zero bias show far less channel noise in `.noise` than 4kT/r (an equivalent of 0.006 pS against a slope of 1.14 pS at tt), so that model read about 60% high at tt (estimate, not simulated). The element's noise is now fitted from a `.noise` of the feedback block as its own noise conductance, and only the junctions carry 4kTg.
+**Gate noise.** The first fit gave each gate element the noise that `.noise` showed for the feedback block, far below 4kT over its conductance. Once the noise bench counted 4kT Re(Y) of each gate network (section 4), the model's gate element became a conductance to the outer terminal, a shunt to `vref` and up to two series R-C branches to `vref`, each resistor with its own 4kT/R. They are fitted to Re(Y) of the network from an AC block run (1 mHz to 1 kHz, gp, gn and out driven in turn) with the fewest branches that keep Re(Y) within 10%. The transistor figure is the noise bench's own function on a deck generated from the bench, so both count the same sources.
 
-**Two slopes at `gn`.** A sweep of `gn` gives 1.14 pS at tt, and a sweep of `out` only 0.34 pS. The pseudo-resistance across Cf is taken from the `out` sweep and the rest goes to a shunt to `vref`, so the model's lower band edge stays near the transistors' 0.27 Hz rather than about 0.9 Hz (calculated).
+**Two slopes at `gn`.** Driving `gn` gives a larger conductance than driving `out`, because part of the network at `gn` returns to `vref`. The pseudo-resistance across Cf is taken from the `out` drive and the rest goes to a shunt to `vref`, so the model's lower band edge follows the transistors'.
+
+**An active gate network at sf.** On the final network Re(Y) at `gp` at sf peaks at 0.65 pS near 25 Hz, falls to 0.29 pS at 250 Hz and turns negative near 380 Hz (biased stacks), which no R-C network can follow. The fit stops where Re(Y) falls more than 10% below its running peak and fails if that is below 20 Hz, and prints the stop frequency. The gate term falls as 1/f squared at the input, so the overestimate above the stop weighs little (0.18% at sf). The noise bench refuses a negative Re(Y) only inside 0.5 to 250 Hz.
+
+**A false operating point at ss.** With the network of section 4's last attempt in place, the gate block run at ss fell back to a transient operating point with no warning in its figures: the bias line sat at 0.147 V instead of 0.300 V, Re(Y) read 0.34 pS against the noise bench's 1.99 pS, and the model missed by 22%. The block deck now has `gshunt=1e-18` (under 0.1% on the conductances), and its log check fails any run that logs a transient operating point. The pseudo-resistor bench also falls back to a transient operating point at one sweep point at ss and sf, and its ss figures move with solver options (r0_gn 8.6 or 75 Tohm with `gshunt=1e-18`); no row's verdict changes, but those figures are near the solver's resolution.
+
+**A slow model bench.** The first bench took 4 min 11 s at tt, because almost every DC sweep point of the gate network fell back to gmin stepping. The gate measurement is now AC only, and the bench takes about 18 CPU-s a corner.
 
 **Input capacitance.** With no input capacitance the model read 1.27 uVrms at tt, 23% under the transistors, because the pair's gate capacitance adds to the noise gain. The fit takes the differential and common-mode input capacitance from the OTA's AC block run.
 
 **Mains residue.** Without the OTA's common-mode ratio the ECG record showed 0.009 uV of mains at the input. The fit takes the common-mode ratio at 50 Hz from the OTA block run, and the record shows 40 uV (`make ecg` at tt).
-
-**A slow model bench.** The first bench took 4 min 11 s at tt, because almost every DC sweep point of the gate network fell back to gmin stepping with the current-sense sources in the sweep deck. The current sense now has a noise deck of its own, the sweeps step 2 mV, a kit pfet diode stands in for the OTA's reference at `pbias`, and the bench takes about 33 CPU-s a corner.
 
 **A figure name read as a failure.** The log check matched "error" inside `gain_error_db` and failed a good run. It now matches whole words.
 
