@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from cowbird import rawfile
+from cowbird import noise, rawfile
 from cowbird.runs import Run, RunError
 
 ROOT        = Path(__file__).resolve().parent.parent
@@ -197,23 +197,45 @@ def plot_gain(run: Run, path: Path) -> list[str]:
     return used
 
 
+def corner_temps(limits_file: Path = CONFIG.parent / "cowbird.limits.toml") -> dict[str, float]:
+    with open(limits_file, "rb") as handle:
+        corners = tomllib.load(handle).get("corner", [])
+    if not corners:
+        raise RunError(f"{limits_file} names no corners")
+    return {corner["name"]: float(corner["temp"]) for corner in corners}
+
+
+def total_density(folder: Path, temp_c: float):
+    """Amplifier and gate network noise density over the band, in V/sqrt(Hz)."""
+    amplifier = rawfile.find_plot(rawfile.read(folder / noise.RAW_NAME), "frequency", noise.VECTOR)
+    names = [f"{quantity}_{gate}" for quantity in ("y", "z") for gate in noise.GATES]
+    gates = rawfile.find_plot(rawfile.read(folder / noise.GATE_RAW_NAME), "frequency", *names)
+    frequency = amplifier.real("frequency")
+    band = (frequency >= noise.BAND_LOW_HZ) & (frequency <= noise.BAND_HIGH_HZ)
+    power = amplifier.real(noise.VECTOR)[band] ** 2
+    for gate in noise.GATES:
+        power = power + noise.gate_noise_power(gates[f"y_{gate}"][band],
+                                               gates[f"z_{gate}"][band], temp_c)
+    return frequency[band], np.sqrt(power)
+
+
 def plot_noise(run: Run, path: Path) -> list[str]:
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    temps = corner_temps()
     figure, axes = plt.subplots(figsize=(6, 3.4))
     used = []
     for corner in CORNERS:
-        raw = run.folder / "spec" / "noise" / corner / "noise.raw"
-        if not raw.is_file():
+        folder = run.folder / "spec" / "noise" / corner
+        if not (folder / noise.RAW_NAME).is_file():
             continue
-        plot = rawfile.read(raw)[0]
-        axes.loglog(plot.real("frequency"), 1e9 * plot.real("inoise_spectrum"), label=corner)
+        frequency, density = total_density(folder, temps[corner])
+        axes.loglog(frequency, 1e9 * density, label=corner)
         used.append(corner)
     if not used:
         raise RunError("the run holds no noise.raw, so the noise plot cannot be drawn")
-    axes.axvspan(0.5, 250, color="0.9")
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Input noise (nV/rtHz)")
     axes.grid(True, which="both", linewidth=0.3)
@@ -292,7 +314,7 @@ CONTROL_PINS = """\
 STATES = """\
 | State | `restore_gp` | `restore_gn` | `settle_gp` | `settle_gn` | Cycles | Duration at 1.024 kHz |
 |---|---|---|---|---|---|---|
-| Restore | 1 | 1 | 0 | 0 | through reset, then 4 | 3.9 ms after release |
+| Restore | 1 | 1 | 0 | 0 | through reset, then 4 after the synchroniser | ends 4.9 to 5.9 ms after `rst_n` rises |
 | Input settle | 0 | 1 | 1 | 0 | 1536 | 1.5 s |
 | Output settle | 0 | 0 | 0 | 1 | 1024 | 1.0 s |
 | Normal | 0 | 0 | 0 | 0 | until the next request | |"""
@@ -410,14 +432,13 @@ def write(run_folder: Path, ota_folder: Path, doc: Path, ecg_record: Path) -> Pa
         "so restore ends six rising clock edges after `rst_n` rises. `restore_req` must stay "
         "high for at least two clock periods. While it is high the channel stays in restore, "
         "and the sequence starts again when it falls. A request that arrives in the last "
-        "restore cycle can let input settle show for one or two cycles before restore returns, "
-        "which the channel tolerates. `load` and `code_in` are sampled at the rising clock edge "
+        "restore cycle can let input settle show for one or two cycles before restore returns. "
+        "That case was simulated on the logic only, not on the channel. `load` and `code_in` are sampled at the rising clock edge "
         "and must come from the clock's own domain on the host. A load in the first two clock "
         "edges after `rst_n` rises is ignored, because the trim register is still held in reset.",
         "",
-        "The durations scale with the clock period. The sequence was simulated at 1.024 kHz "
-        "only, so the clock must stay within 2% of 1.024 kHz for the recovery figures of "
-        "section 4 to hold. The logic itself has the following timing after placement and "
+        "The durations scale with the clock period. The channel's sequence was simulated at "
+        "1.024 kHz only. The logic itself has the following timing after placement and "
         "routing at the slow and fast corners with a 5% derate.",
         "",
         "| Figure | Value | Unit |",
@@ -447,8 +468,9 @@ def write(run_folder: Path, ota_folder: Path, doc: Path, ecg_record: Path) -> Pa
         "",
         "![Input noise density](noise_density.png)",
         "",
-        f"Figure 3. Input-referred noise density at {', '.join(noise_corners)}, "
-        f"`noise` bench, {source}. The band from 0.5 to 250 Hz is shaded.",
+        f"Figure 3. Input-referred noise density from 0.5 to 250 Hz at "
+        f"{', '.join(noise_corners)}, `noise` bench, {source}. It is the channel's `.noise` "
+        "plus 4kT Re(Y) of each gate network through its transfer to the input.",
         "",
         "![ECG record on the model](ecg.png)",
         "",
@@ -479,7 +501,7 @@ def main(argv: list[str]) -> int:
         return 2
     try:
         output = write(Path(argv[0]), Path(argv[1]), ROOT / "doc", Path(argv[2]).resolve())
-    except (RunError, rawfile.RawFileError, KeyError, ValueError, OSError) as error:
+    except (RunError, rawfile.RawFileError, noise.NoiseError, KeyError, ValueError, OSError) as error:
         print(f"datasheet failed: {error}", file=sys.stderr)
         return 1
     print(f"wrote {output}")

@@ -3,6 +3,7 @@
 # OpenROAD flow run of the control logic
 # ------------------------------------------------------------------------
 
+import functools
 import json
 import math
 import os
@@ -13,6 +14,8 @@ import sys
 import tempfile
 import time
 from pathlib import Path
+
+from cowbird import command
 
 CONFIG    = Path(__file__).resolve().parent.parent / "flow" / "config.mk"
 DESIGN    = "cowbird_control"
@@ -166,11 +169,7 @@ def read_results(work):
 
 # ---------------------------------------------------------------- flow
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise FlowError(f"{name} is not set; run this through signoff")
-    return value
+environment = functools.partial(command.environment, error=FlowError)
 
 
 def run_flow(work, flow_home):

@@ -3,11 +3,13 @@
 # Icarus runs of the control logic testbenches
 # ------------------------------------------------------------------------
 
-import os
+import functools
 import re
 import subprocess
 import sys
 from pathlib import Path
+
+from cowbird import command
 
 RTL       = Path(__file__).resolve().parent.parent / "rtl"
 DESIGN    = RTL / "cowbird_control.sv"
@@ -87,11 +89,7 @@ def simulate(folder, top, name):
 
 # ---------------------------------------------------------------- command
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise LogicError(f"{name} is not set; run this through signoff")
-    return value
+environment = functools.partial(command.environment, error=LogicError)
 
 
 def run():

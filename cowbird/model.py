@@ -5,8 +5,8 @@
 
 from __future__ import annotations
 
+import functools
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -16,7 +16,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from cowbird import noise, rawfile, trim
+from cowbird import command, noise, rawfile, trim
 
 ROOT         = Path(__file__).resolve().parent.parent
 MODEL_SOURCE = ROOT / "model" / "cowbird_channel.va"
@@ -749,11 +749,7 @@ def gate_conductance(values, freq_hz):
     return float(branch_conductance([freq_hz], conductance, branches)[0])
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise ModelError(f"{name} is not set; run this through signoff")
-    return value
+environment = functools.partial(command.environment, error=ModelError)
 
 
 def run():

@@ -3,6 +3,7 @@
 # Bias trim search and trimmed current
 # ------------------------------------------------------------------------
 
+import functools
 import math
 import os
 import re
@@ -11,7 +12,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from cowbird import kit
+from cowbird import command, kit
 
 TARGET_UA      = 1.0
 SEARCH_VDD     = 1.2
@@ -165,11 +166,7 @@ def simulate(directory, name, header, netlist, probe, vdig, points):
 
 # ---------------------------------------------------------------- command
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise TrimError(f"{name} is not set; run this through signoff")
-    return value
+environment = functools.partial(command.environment, error=TrimError)
 
 
 def run():

@@ -269,7 +269,7 @@ The architecture was revised for the four states and reviewed again. Its serious
    * - G4
      - A request that arrives in the last restore cycle lets input settle show for one or two cycles before restore returns.
      - minor
-     - Stated in the datasheet, section 5. The channel sees a short input settle inside restore, which it tolerates.
+     - Stated in the datasheet, section 5. The channel then sees a short input settle inside restore, a case simulated on the logic only.
      - ``logic`` bench request cases.
    * - G5
      - An unknown ``restore_req`` after reset release makes the routed netlist's outputs unknown, while the RTL treats it as low. The reset test applies unknown inputs only while ``rst_n`` is low.

@@ -69,39 +69,43 @@ The channel is specified over these operating conditions.
 
 ## 2. Results
 
-The figures below come from `signoff run signoff/cowbird.toml` as `.ci/run` ran it in a fresh clone of this tree (corners tt, ss, ff, sf and fs; 30 mismatch samples at tt where a row says so). The OTA core is simulated from its extracted layout; the bias, output stage and feedback network from their schematics with junction areas and estimated wire loads. The worst value over the corners is given, with the bench that measures it.
+The figures below come from `signoff run signoff/cowbird.toml` as `.ci/run` ran it in a fresh clone of this tree (corners tt, ss, ff, sf and fs; 30 mismatch samples at tt where a row says so). The OTA core is simulated from its extracted layout, and the bias, output stage and feedback network from their schematics with junction areas and estimated wire loads. The logic rows come from Icarus and from the OpenROAD flow at its slow and fast corners. The worst value over the corners is given, with the bench that measures it.
 
 | Row | Limit | Worst | Corner | Bench | Status |
 |---|---|---|---|---|---|
 | Gain at 10 Hz | 39.5 to 40.5 dB | 39.75 dB | fs | `ac` | met |
-| Input-referred noise, 0.5 to 250 Hz, gate junctions counted | at most 6 uVrms | 5.08 uVrms | ff | `noise` | met |
+| Input-referred noise, 0.5 to 250 Hz, gate networks counted | at most 6 uVrms | 5.18 uVrms | ff | `noise` | met |
 | Upper -3 dB frequency | at least 250 Hz | 12.8 kHz | fs | `ac` | met |
-| Lower -3 dB frequency | at most 0.5 Hz | 0.27 Hz | sf | `ac` | met |
+| Lower -3 dB frequency | at most 0.5 Hz | 0.13 Hz | sf | `ac` | met |
 | Loop phase margin, normal and output settle | at least 55 deg | 82.3 deg | sf | `loop` | met |
 | Bias current after a 0 V supply ramp | 0.5 to 2.0 uA | 0.82 uA | ss | `startup` | met |
-| CMRR at 50 Hz, 30 mismatch samples at tt | at least 50 dB | 56.3 dB | tt | `cmrr` | met |
-| CMRR at 50 Hz without mismatch | at least 50 dB | 58.9 dB | sf | `cmrr` | met |
+| CMRR at 50 Hz, 30 mismatch samples at tt | at least 50 dB | 61.7 dB | tt | `cmrr` | met |
+| CMRR at 50 Hz without mismatch | at least 50 dB | 59.0 dB | sf | `cmrr` | met |
 | Bias current after trim, 1.1 to 1.3 V | 0.95 to 1.05 uA | 0.986 uA | ss | `trim` | met |
 | Supply current | at most 14 uA | 7.04 uA | tt | `supply` | met |
 | Tail current lost, 100 mV supply step | at most 2% | 1.33% | sf | `headroom` | met |
-| THD at 0.5 Vpp out | at most 1% | 0.054% | tt | `channel` | met |
+| THD at 0.5 Vpp out | at most 1% | 0.051% | tt | `channel` | met |
 | Transient gain at 0.5 Vpp out | 39.5 to 40.5 dB | 39.73 dB | fs | `channel` | met |
-| Mains products at 30 and 70 Hz | at most 1% | 0.42% | fs | `channel` | met |
+| Mains products at 30 and 70 Hz | at most 1% | 0.43% | fs | `channel` | met |
 | DC window margins, nominal and 30 samples | at least 0 mV | 13.3 mV | sf | `window` | met |
-| Gate pull in the normal state | at most 2 mV | 0.11 mV | fs | `pseudores` | met |
+| Gate pull in the normal state | at most 2 mV | 0.31 mV | fs | `pseudores` | met |
 | gn pseudo-resistor at 0 V and at 0.25 V | at least 2e12 ohm, at most 1% | met | all | `pseudores` | met |
-| gp pseudo-resistor at 0 V | at least 2e12 ohm | 8.5e10 ohm | fs | `pseudores` | not met |
-| gp pseudo-resistor current at 0.25 V | at most 1% | 9600% | fs | `pseudores` | not met |
-| gp, gn and out from vref 1 ms into restore | at most 1 mV | 0.37 mV | fs | `recovery` | met |
-| gp from vref at the end of input settle | at most 5 mV | 8.4 mV | fs | `recovery` | not met |
-| Output baseline after power-up | at most 10 mV | 184 mV | ff | `recovery` | not met |
-| Output baseline after a release or an electrode step | at most 25 mV | 191 mV | ff | `recovery` | not met |
-| Output swing after output settle, no clipping | at least 95% | 97.0% | fs | `recovery` | met |
-| Input settle time constant | 0.3 to 0.9 s | 0.20 s | ff | `settle` | not met |
-| Output settle time constant | 0.15 to 0.9 s | 0.17 s | tt | `settle` | met |
-| Output offset after power-up, 30 samples at tt | within 25 mV | 99 mV | tt | `offset` | not met |
+| gp pseudo-resistor at 0 V | at least 2e12 ohm | 2.5e11 ohm | fs | `pseudores` | not met |
+| gp pseudo-resistor current at 0.25 V | at most 1% | 770% | sf | `pseudores` | not met |
+| gp, gn and out from vref 1 ms into restore | at most 1 mV | 0.36 mV | fs | `recovery` | met |
+| gp from vref at the end of input settle | at most 5 mV | 8.0 mV | fs | `recovery` | not met |
+| Output baseline after power-up, `cowbird_control` in the loop | at most 10 mV | 179 mV | ff | `cosim` | not met |
+| Output baseline after a release or an electrode step | at most 25 mV | 188 mV | ff | `recovery` | not met |
+| Output swing after output settle, no clipping | at least 95% | 96.9% | fs | `recovery` | met |
+| Input settle time constant | 0.3 to 0.9 s | 0.22 s | ff | `settle` | not met |
+| Output settle time constant | 0.15 to 0.9 s | 0.20 s | tt | `settle` | met |
+| Output offset after power-up, 30 samples at tt | within 25 mV | 138 mV | tt | `offset` | not met |
+| Model noise against the transistors | at most 20% | 0.18% | sf | `model` | met |
+| Logic testbench failures and unknown outputs after reset | 0 | 0 | | `logic` | met |
+| Logic setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.079 ns (hold) | fast | `flow` | met |
+| Logic routing and DRC violations | 0 | 0 | | `flow` | met |
 | OTA open-loop gain, extracted | at least 71 dB | 74.1 dB | fs | `ota_open` | met |
-| Noise, stretch | at most 4 uVrms | 5.08 uVrms | ff | `noise` | not met (printed only) |
+| Noise, stretch | at most 4 uVrms | 5.18 uVrms | ff | `noise` | not met (printed only) |
 | PSRR at 50 Hz, stretch | at least 60 dB | 69.0 dB | sf | `psrr` | met |
 
 Every row that is not met is listed with its reason in `signoff/pending`, and the design notes record the three attempts behind each recovery row. The datasheet, `doc/datasheet.md`, gives every row with its minimum, typical and maximum over the corners.
