@@ -82,7 +82,7 @@ def read_status(table: Path) -> dict[str, str]:
     return status
 
 
-# ---------------------------------------------------------------- helpers
+# ---------------------------------------------------------------- formatting
 
 def number(value: float | None) -> str:
     if value is None:

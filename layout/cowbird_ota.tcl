@@ -14,7 +14,7 @@ drc off
 load cowbird_ota -silent
 box values 0 0 0 0
 
-# ---------------------------------------------------------------- helpers
+# ---------------------------------------------------------------- procedures
 
 # a coordinate in um, on the 5 nm grid
 proc on_grid {x} { return [format %.3f [expr {round($x * 200.0) / 200.0}]] }

@@ -6,7 +6,7 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-// ---------------------------------------------------------------- helpers
+// ---------------------------------------------------------------- macros
 
 // 0 to 1 as a control pin crosses its threshold
 `define LOGIC_LEVEL(v, threshold, width) (0.5 * (1.0 + tanh(((v) - (threshold)) / (width))))

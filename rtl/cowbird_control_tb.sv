@@ -58,7 +58,7 @@ module cowbird_control_tb;
 
   always #(PERIOD / 2) clk = ~clk;
 
-  // ---------------------------------------------------------------- helpers
+  // ---------------------------------------------------------------- expected pins and waits
   function automatic logic [3:0] pins_of(input phase_t phase);
     case (phase)
       RESTORE:       return 4'b1100;
