@@ -20,6 +20,7 @@ from cowbird.runs import Run, RunError
 
 ROOT        = Path(__file__).resolve().parent.parent
 CONFIG      = ROOT / "signoff" / "cowbird.toml"
+LIMITS      = ROOT / "signoff" / "cowbird.limits.toml"
 PENDING     = ROOT / "signoff" / "pending"
 CORNERS     = ("tt", "ss", "ff", "sf", "fs")
 PLOT_DPI    = 80
@@ -168,6 +169,18 @@ def pending_lines(path: Path = PENDING) -> list[str]:
 
 # ---------------------------------------------------------------- plots
 
+def finish_plot(figure, axes, ylabel: str, path: Path) -> None:
+    import matplotlib.pyplot as plt
+
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel(ylabel)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=PLOT_DPI)
+    plt.close(figure)
+
+
 def plot_gain(run: Run, path: Path) -> list[str]:
     import matplotlib
     matplotlib.use("Agg")
@@ -186,23 +199,21 @@ def plot_gain(run: Run, path: Path) -> list[str]:
         used.append(corner)
     if not used:
         raise RunError("the run holds no ac.raw, so the gain plot cannot be drawn")
-    axes.set_xlabel("Frequency (Hz)")
-    axes.set_ylabel("Gain (dB)")
     axes.set_ylim(0, 45)
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path, dpi=PLOT_DPI)
-    plt.close(figure)
+    finish_plot(figure, axes, "Gain (dB)", path)
     return used
 
 
-def corner_temps(limits_file: Path = CONFIG.parent / "cowbird.limits.toml") -> dict[str, float]:
+def read_corners(limits_file: Path = LIMITS) -> list[dict]:
     with open(limits_file, "rb") as handle:
         corners = tomllib.load(handle).get("corner", [])
     if not corners:
         raise RunError(f"{limits_file} names no corners")
-    return {corner["name"]: float(corner["temp"]) for corner in corners}
+    return corners
+
+
+def corner_temps() -> dict[str, float]:
+    return {corner["name"]: float(corner["temp"]) for corner in read_corners()}
 
 
 def total_density(folder: Path, temp_c: float):
@@ -236,13 +247,7 @@ def plot_noise(run: Run, path: Path) -> list[str]:
         used.append(corner)
     if not used:
         raise RunError("the run holds no noise.raw, so the noise plot cannot be drawn")
-    axes.set_xlabel("Frequency (Hz)")
-    axes.set_ylabel("Input noise (nV/rtHz)")
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path, dpi=PLOT_DPI)
-    plt.close(figure)
+    finish_plot(figure, axes, "Input noise (nV/rtHz)", path)
     return used
 
 
@@ -320,11 +325,8 @@ STATES = """\
 | Normal | 0 | 0 | 0 | 0 | until the next request | |"""
 
 
-def conditions(rows_file: Path = CONFIG.parent / "cowbird.limits.toml") -> list[str]:
-    with open(rows_file, "rb") as handle:
-        corners = tomllib.load(handle).get("corner", [])
-    if not corners:
-        raise RunError(f"{rows_file} names no corners")
+def conditions() -> list[str]:
+    corners = read_corners()
     lines = ["| Corner | Process | `vdd` (V) | Temperature (C) | Resistors and capacitors | `vdig` (V) |",
              "|---|---|---|---|---|---|"]
     for corner in corners:

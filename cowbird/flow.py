@@ -213,17 +213,7 @@ def run():
 
 
 def main():
-    try:
-        figures = run()
-    except (FlowError, OSError) as error:
-        print(f"flow failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures:
-        if isinstance(value, int):
-            print(f"{name} = {value}")
-        else:
-            print(f"{name} = {value:.4f}")
-    return 0
+    return command.main("flow", run, (FlowError, OSError))
 
 
 if __name__ == "__main__":

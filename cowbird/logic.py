@@ -98,14 +98,7 @@ def run():
 
 
 def main():
-    try:
-        figures = run()
-    except (LogicError, OSError) as error:
-        print(f"logic failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures:
-        print(f"{name} = {value}")
-    return 0
+    return command.main("logic", run, (LogicError, OSError))
 
 
 if __name__ == "__main__":

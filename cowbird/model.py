@@ -5,7 +5,6 @@
 
 from __future__ import annotations
 
-import functools
 import math
 import re
 import shutil
@@ -66,6 +65,18 @@ VALUE_LINE   = re.compile(r"^value\s+(\w+)\s+(\S+)\s*$")
 FAILURE_TEXT = re.compile(r"\berrors?\b|aborted|no convergence|singular|timestep too small|"
                           r"check failed|transient op", re.IGNORECASE)
 SECTION_RULE = re.compile(r"^\* -+ (.+?)\s*$")
+
+
+# supplies and code 16, as the benches give them
+SUPPLIES = """\
+* ---------------------------------------------------------------- supplies, code 16
+vdd    vdd   0     {vdd}
+vdig   vdig  0     {vdig}
+rc0    code0 0     10k
+rc1    code1 0     10k
+rc2    code2 0     10k
+rc3    code3 0     10k
+rc4    code4 vdig  10k"""
 
 
 class ModelError(RuntimeError):
@@ -355,14 +366,7 @@ cowbird OTA and output stage, open loop for the model fit
 .option gmin=1e-15
 .option sparse
 
-* ---------------------------------------------------------------- supplies, code 16
-vdd    vdd   0     {{vdd}}
-vdig   vdig  0     {{vdig}}
-rc0    code0 0     10k
-rc1    code1 0     10k
-rc2    code2 0     10k
-rc3    code3 0     10k
-rc4    code4 vdig  10k
+{SUPPLIES}
 roff   off   0     10k
 
 * ---------------------------------------------------------------- amplifier
@@ -443,14 +447,7 @@ def gate_network(header, netlist):
 * conductances by under 0.1%.
 .option gshunt=1e-18
 
-* ---------------------------------------------------------------- supplies, code 16
-vdd    vdd   0     {{vdd}}
-vdig   vdig  0     {{vdig}}
-rc0    code0 0     10k
-rc1    code1 0     10k
-rc2    code2 0     10k
-rc3    code3 0     10k
-rc4    code4 vdig  10k
+{SUPPLIES}
 
 * ---------------------------------------------------------------- bias
 * A kit pfet diode of the OTA reference's size stands in for the OTA, as in
@@ -749,23 +746,13 @@ def gate_conductance(values, freq_hz):
     return float(branch_conductance([freq_hz], conductance, branches)[0])
 
 
-environment = functools.partial(command.environment, error=ModelError)
-
-
 def run():
-    header  = Path(environment("SIGNOFF_HEADER")).resolve()
-    netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
-    folder  = Path(environment("SIGNOFF_DIR")).resolve()
-    corner  = environment("SIGNOFF_CORNER")
-    for path in (header, netlist, NOISE_BENCH, CHANNEL, MODEL_SOURCE):
+    header, netlist, folder, vdd, temp, vdig = command.corner(ModelError)
+    header, netlist, folder = header.resolve(), netlist.resolve(), folder.resolve()
+    corner = command.environment("SIGNOFF_CORNER", ModelError)
+    for path in (NOISE_BENCH, CHANNEL, MODEL_SOURCE):
         if not path.is_file():
             raise ModelError(f"missing file {path}")
-    try:
-        vdd  = float(environment("SIGNOFF_VDD"))
-        temp = float(environment("SIGNOFF_TEMP"))
-        vdig = float(environment("SIGNOFF_VDIG"))
-    except ValueError as error:
-        raise ModelError(f"unreadable corner setting: {error}") from None
     bench = NOISE_BENCH.read_text()
 
     # amplifier
@@ -834,19 +821,17 @@ def run():
     return figures
 
 
-def main():
-    try:
-        figures = run()
-    except (ModelError, trim.TrimError, OSError, ValueError) as error:
-        print(f"model failed: {error}", file=sys.stderr)
-        return 1
+def finite_run():
+    figures = run()
     for name, value in figures:
         if not math.isfinite(value):
-            print(f"model failed: {name} is {value}", file=sys.stderr)
-            return 1
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    return 0
+            raise ModelError(f"{name} is {value}")
+    return figures
+
+
+def main():
+    return command.main("model", finite_run, (ModelError, trim.TrimError, OSError, ValueError),
+                        number_format=".6g")
 
 
 if __name__ == "__main__":

@@ -3,7 +3,6 @@
 # Bias trim search and trimmed current
 # ------------------------------------------------------------------------
 
-import functools
 import math
 import os
 import re
@@ -166,22 +165,8 @@ def simulate(directory, name, header, netlist, probe, vdig, points):
 
 # ---------------------------------------------------------------- command
 
-environment = functools.partial(command.environment, error=TrimError)
-
-
 def run():
-    header  = environment("SIGNOFF_HEADER")
-    netlist = environment("SIGNOFF_NETLIST")
-    folder  = environment("SIGNOFF_DIR")
-    for path in (header, netlist):
-        if not Path(path).is_file():
-            raise TrimError(f"missing file {path}")
-    try:
-        vdd  = float(environment("SIGNOFF_VDD"))
-        temp = float(environment("SIGNOFF_TEMP"))
-        vdig = float(environment("SIGNOFF_VDIG"))
-    except ValueError as error:
-        raise TrimError(f"unreadable corner setting: {error}") from None
+    header, netlist, folder, vdd, temp, vdig = command.corner(TrimError)
     probe = probe_device()
 
     # search at the trim condition
@@ -207,17 +192,7 @@ def run():
 
 
 def main():
-    try:
-        figures = run()
-    except (TrimError, kit.UnknownKitError, ValueError, OSError) as error:
-        print(f"trim failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures:
-        if isinstance(value, int):
-            print(f"{name} = {value}")
-        else:
-            print(f"{name} = {value:.4f}")
-    return 0
+    return command.main("trim", run, (TrimError, kit.UnknownKitError, ValueError, OSError))
 
 
 if __name__ == "__main__":
