@@ -132,9 +132,11 @@ Attempt 1 failed because the hold mirror's lvt pfets pass 82 to 125 pA at fs and
 
 **OpenVAF refuses analog functions outside a module.** The soft limit and logic level are macros.
 
+**Admittance fit at ss and on a flat admittance.** The fit's start value fell outside its bounds at ss, and it failed. The fit now clips its start and works on conductances and corner frequencies with bounded corners. On a flat Re(Y) (fs), a two-branch fit returned meaningless values (47 Mohm with 7.4 fF). The fit now takes the fewest branches that keep Re(Y) within 10%, and no branch is used at fs and ff.
+
 ## 7. Control logic
 
-**Request during restore.** The first self-checking bench expected restore to end a fixed number of edges after a request pulse. A request that covers one clock edge only ends restore two edges after it falls (synchroniser), and the bench now accepts edges 2 to 5 after the fall. A request that arrives in the last restore cycle can let input settle show for one or two cycles before restore returns. This is harmless to the channel and is stated in the datasheet.
+**Request during restore.** The first self-checking bench expected restore to end a fixed number of edges after a request pulse. A request that covers one clock edge only ends restore two edges after it falls (synchroniser), and the bench now accepts edges 2 to 5 after the fall. A request that arrives in the last restore cycle can let input settle show for one or two cycles before restore returns. The datasheet states it. The case was simulated on the logic only, not on the channel.
 
 **Reset in the middle of a sequence.** The bench's first reset cases landed in the normal state, because the leading request waited for the whole sequence. They now start a sequence and wait for its phase before the reset.
 
@@ -149,3 +151,16 @@ Attempt 1 failed because the hold mirror's lvt pfets pass 82 to 125 pA at fs and
 **Untimed slack.** The slack reader first took 1e30 from the metrics as a slack. Any slack of a clock period or more is now rejected as untimed.
 
 **Hold at the fast corner.** The worst hold path is a removal check on the reset fan-out, at 0.079 ns, just under the 0.1 ns hold margin given to the flow.
+
+## 9. Power-up with the logic in the loop
+
+**XSPICE tightens the time step of the whole circuit.** Any XSPICE device lowers ngspice's trtol from 7 to 1, so the first power-up with d_cosim took 782 s and 229k points at tt, with numerics unlike the bench-driven record. The deck sets `xtrtol=7`, which gave 519 to 564 s and 182k points. The tt power-up error moved from 67.07 to 66.71 mV.
+
+**Clock edges cost about four times the record.** Each of the 2048 clock edges a second forces a step under a nanosecond, and the step then grows back to 50 us by doubling, about 25 steps an edge. The same deck driven from PWL sources without the clock costs about a quarter. The bridges and d_cosim are not the cause: the PWL deck with the clock added and no XSPICE device cost about as much. Edges of 1 us saved only 22% of the steps, so the clock keeps 10 ns edges, and the bench costs about 9 CPU-min a corner.
+
+**Release of rst_n.** With `rst_n` released at 8 ms, restore ended at 13.2 ms rather than 12 ms, because of the partial first clock cycle and the two-flip-flop synchroniser. Ending at 12 ms would need a release near 6.8 ms, while the supplies still ramp. The deck releases `rst_n` at 11 ms, 1 ms after the ramp, and restore ends at 16.1 ms.
+
+**Clock threshold.** An adc_bridge with two thresholds passes an unknown to the logic on every clock edge, and Verilog counts 0 to x to 1 as two rising edges. The bridges use one threshold at half of `vdig`.
+
+**Make targets in a scratch folder.** The compiled logic became a prerequisite of the bench targets, which broke the make tests that run from an empty folder. Their scratch project now holds a stub source and a stand-in compiler, and the logic rule sits after `tb` and `trim` so that it is not the default goal.
+
