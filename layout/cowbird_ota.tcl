@@ -387,12 +387,13 @@ put_pin vss   m2 [expr {$xl0 - $lfx + 1.0}] $y_vss
 put_pin inp   m1 $x_inp [expr {($y_g0p + $y_g2p) / 2.0}]
 put_pin inn   m1 $x_inn [expr {($y_g0n + $y_g2n) / 2.0}]
 put_pin o1    m1 $x_o1 [expr {($y_so1 + $y_lo1) / 2.0}]
+put_pin dn    m1 $x_dn [expr {($y_sdn + $y_dn1) / 2.0}]
 put_pin out   m4 [expr {$xc_c + 12.0}] $b_y
 put_pin ibias m1 $x_ib [expr {$y_top - 8.0}]
 put_pin pbias m1 $x_pb [expr {$y_top - 2.0}]
 
 set n 1
-foreach name {vdd vss inp inn o1 out ibias pbias} {
+foreach name {vdd vss inp inn o1 dn out ibias pbias} {
     select clear
     box values 0 0 0 0
     findlabel $name

@@ -7,8 +7,8 @@
 + code0 code1 code2 code3 code4
 
 xbias  vdd vss code0 code1 code2 code3 code4 ibias  cowbird_bias
-xota   vdd vss gp gn o1 out ibias pbias            cowbird_ota
-xout   vdd vss o1 out pbias restore_gn             cowbird_output
+xota   vdd vss gp gn o1 dn out ibias pbias         cowbird_ota
+xout   vdd vss o1 out pbias restore_gn dn          cowbird_output
 xfb    inp inn gp gn out vref restore_gp restore_gn settle_gp settle_gn vdd pbias vss
 +      cowbird_feedback
 
