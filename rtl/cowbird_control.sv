@@ -38,7 +38,7 @@ module cowbird_control #(
   logic [COUNT_BITS-1:0] last;
   logic [1:0]            reset_sync;
   logic [1:0]            request_sync;
-  logic                  run_n;
+  logic                  reset_synced_n;
   logic                  request;
 
   // ---------------------------------------------------------------- reset
@@ -49,19 +49,19 @@ module cowbird_control #(
     else        reset_sync <= {reset_sync[0], 1'b1};
   end
 
-  assign run_n = reset_sync[1];
+  assign reset_synced_n = reset_sync[1];
 
   // ---------------------------------------------------------------- restore request
-  always_ff @(posedge clk or negedge run_n) begin
-    if (!run_n) request_sync <= 2'b00;
+  always_ff @(posedge clk or negedge reset_synced_n) begin
+    if (!reset_synced_n) request_sync <= 2'b00;
     else        request_sync <= {request_sync[0], restore_req};
   end
 
   assign request = request_sync[1];
 
   // ---------------------------------------------------------------- trim register
-  always_ff @(posedge clk or negedge run_n) begin
-    if (!run_n)    code <= UNTRIMMED_CODE;
+  always_ff @(posedge clk or negedge reset_synced_n) begin
+    if (!reset_synced_n)    code <= UNTRIMMED_CODE;
     else if (load) code <= code_in;
   end
 
@@ -93,8 +93,8 @@ module cowbird_control #(
     end
   end
 
-  always_ff @(posedge clk or negedge run_n) begin
-    if (!run_n) begin
+  always_ff @(posedge clk or negedge reset_synced_n) begin
+    if (!reset_synced_n) begin
       state <= RESTORE;
       count <= '0;
     end else begin
@@ -105,8 +105,8 @@ module cowbird_control #(
 
   // ---------------------------------------------------------------- control pins
   // Registered from the next state, so no decode glitch reaches the switches
-  always_ff @(posedge clk or negedge run_n) begin
-    if (!run_n) begin
+  always_ff @(posedge clk or negedge reset_synced_n) begin
+    if (!reset_synced_n) begin
       {restore_gp, restore_gn, settle_gp, settle_gn} <= 4'b1100;
     end else begin
       case (state_next)
