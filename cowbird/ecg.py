@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from cowbird import model, rawfile
+from cowbird import model, ngspice, rawfile
 
 RATE_BPM      = 70.0
 R_WAVE_MV     = 1.0
@@ -64,11 +64,15 @@ def pwl(name, node, time, values):
     return "\n".join([f"{name} {node} 0 pwl("] + points + ["+ )"])
 
 
+def sections(path, titles):
+    text = Path(path).read_text()
+    return "\n\n".join(f"* ---------------------------------------------------------------- {title}\n"
+                       + model.bench_section(text, title) for title in titles)
+
+
 def deck(header, netlist, card, osdi, corner):
-    bench = model.NOISE_BENCH.read_text()
-    sections = "\n\n".join(f"* ---------------------------------------------------------------- {title}\n"
-                           + model.bench_section(bench, title)
-                           for title in ("supplies", "code 16, normal state"))
+    supplies = sections(model.NOISE_BENCH, ("supplies", "code 16, normal state"))
+    network = ngspice.fill(sections(model.MODEL_NOISE, ("model", "MIM network")), {"card": card})
     time = np.arange(0.0, RECORD_S + SAMPLE_S / 2, SAMPLE_S)
     return f"""\
 cowbird channel model ECG record at {corner}
@@ -76,7 +80,7 @@ cowbird channel model ECG record at {corner}
 .include {netlist}
 .option gmin=1e-15
 
-{sections}
+{supplies}
 
 * ---------------------------------------------------------------- electrodes
 * the ECG split in antiphase on the two leads, 300 mV of offset on inp and
@@ -91,7 +95,7 @@ ren    sign  inn   51k
 cen    sign  inn   47n
 {pwl("vecg", "ecg", time, pqrst(time))}
 
-{model.model_network(card)}
+{network}
 
 .control
 pre_osdi {osdi}
@@ -171,7 +175,7 @@ def run(run_folder, corner, png):
 
     folder = Path(run_folder) / "ecg"
     text = deck(*(paths[key].resolve() for key in ("header", "netlist", "card", "osdi")), corner)
-    log = model.simulate(folder, "ecg", text)
+    log = ngspice.run(folder, "ecg", text)
     model.read_values(log, ["out_v"])
     plot_data = model.read_plot(folder, RAW_NAME, "time", "v(out)", "v(vref)", "v(sigp)", "v(sign)")
     time = plot_data.real("time")
@@ -191,7 +195,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         values = run(args.run_folder, args.corner, args.png)
-    except (EcgError, model.ModelError, OSError) as error:
+    except (EcgError, model.ModelError, ngspice.NgspiceError, OSError) as error:
         print(f"ecg failed: {error}", file=sys.stderr)
         return 1
     print(f"ECG record on the Verilog-A model at {args.corner}, plot in {args.png}")

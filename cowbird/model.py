@@ -15,68 +15,39 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from cowbird import command, noise, rawfile, trim
+from cowbird import command, ngspice, noise, rawfile, trim
 
 ROOT         = Path(__file__).resolve().parent.parent
 MODEL_SOURCE = ROOT / "model" / "cowbird_channel.va"
 NOISE_BENCH  = ROOT / "bench" / "noise.sp"
+MODEL_NOISE  = ROOT / "bench" / "model_noise.sp"
 CHANNEL      = ROOT / "spice" / "cowbird_channel.spice"
 OSDI_NAME    = "cowbird_channel.osdi"
 
-VREF               = 0.5
 OPEN_LOOP_MIN      = 10.0               # fit where the open-loop gain exceeds 20 dB
 NOISE_FIT_HZ       = (0.1, 1e4)
-ADMITTANCE_HZ      = (0.1, 1e3)
-ADMITTANCE_STOP_HZ = 20.0               # lowest stop of the admittance fit
-AC_HZ              = (1e-3, 1e3)        # the lowest point stands for DC
-AC_DECADE          = 10
 CAPACITANCE_HZ     = (1.0, 1e3)
-BRANCHES           = ("slow", "fast")
-UNUSED_BRANCH_GOHM = 1000.0             # the module's default
+GATE_MV_LIMIT      = 2.0
+GATE_SHARE_SLACK   = 1e-4               # gate part over the whole model .noise, raw file rounding
 
 # largest residual that a fit may leave: log gain and phase in rad, log
-# power, log conductance, volts, share of the current
+# power, volts, share of the current
 OPEN_LOOP_WORST    = 0.35
 NOISE_WORST        = 0.2
-ADMITTANCE_WORST   = 0.1
 SWING_WORST_V      = 0.1
 TRIM_WORST         = 0.02
 TRIM_CODES         = range(2 ** trim.CODE_BITS)
 
-# control sources set high in each state of the gate runs
-STATES = {
-    "normal": (),
-    "input":  ("vrgn", "vsgp"),
-    "output": ("vsgn",),
-}
-
-# AC drives of the gate runs: name, driven source, current read and its
-# sign, so that each reads as an admittance
-DRIVES = (
-    ("gp",  "vgp",  "i(vgp)", -1),
-    ("gn",  "vgn",  "i(vgn)", -1),
-    ("out", "vout", "i(vgn)",  1),
+# DC conductances of the gate deck, in pS: state, then the terminal that
+# moves (out for the element between gn and out)
+GATE_VALUES = (
+    "g_normal_gp_ps",  "g_normal_gn_ps", "g_normal_out_ps",
+    "g_input_gp_ps",   "g_input_gn_ps",
+    "g_output_gp_ps",  "g_output_out_ps",
 )
 
-# When every DC method fails, ngspice settles the op by a short transient,
-# which can leave the fA nodes of the gate network far from DC. Such an op
-# counts as a failure.
 VALUE_LINE   = re.compile(r"^value\s+(\w+)\s+(\S+)\s*$")
-FAILURE_TEXT = re.compile(r"\berrors?\b|aborted|no convergence|singular|timestep too small|"
-                          r"check failed|transient op", re.IGNORECASE)
 SECTION_RULE = re.compile(r"^\* -+ (.+?)\s*$")
-
-
-# supplies and code 16, as the benches give them
-SUPPLIES = """\
-* ---------------------------------------------------------------- supplies, code 16
-vdd    vdd   0     {vdd}
-vdig   vdig  0     {vdig}
-rc0    code0 0     10k
-rc1    code1 0     10k
-rc2    code2 0     10k
-rc3    code3 0     10k
-rc4    code4 vdig  10k"""
 
 
 class ModelError(RuntimeError):
@@ -214,88 +185,6 @@ def fit_swing(vin, out, a0_db, rest):
     return {"out_low_v": low, "out_high_v": high, "out_knee_v": math.exp(log_knee)}
 
 
-def branch_conductance(freq, conductance, branches):
-    """Re(Y) of a conductance beside series R-C branches, given as (R, C) pairs."""
-    omega = 2 * np.pi * np.asarray(freq, dtype=float)
-    real = np.full(omega.shape, float(conductance))
-    for resistance, capacitance in branches:
-        tau = omega * resistance * capacitance
-        real += tau ** 2 / (resistance * (1 + tau ** 2))
-    return real
-
-
-def fit_admittance(freq, admittance, conductance, band=ADMITTANCE_HZ):
-    """The fewest series R-C branches, at most two, that follow Re(Y) beside a conductance.
-
-    Returns the branches and the highest frequency fitted. The fit matches
-    log Re(Y) over `band` with the DC conductance held, and keeps each
-    branch's corner within a decade of the band. The branch with the longer
-    time constant comes first, and a branch that is not needed keeps the
-    module's default resistance with no capacitance.
-    """
-    freq, admittance = _checked(freq, admittance, "admittance")
-    keep = (freq >= band[0] * (1 - 1e-9)) & (freq <= band[1] * (1 + 1e-9))
-    freq, real = freq[keep], np.real(admittance[keep]).astype(float)
-    if not conductance > 0 or freq.size == 0 or real[0] <= 0:
-        raise ModelError("admittance: no positive conductance at the foot of the band")
-
-    # An R-C network's real part can only rise with frequency. Where the
-    # gate network's falls further than the fit may miss, the fit stops, and
-    # the model holds its level above. A gate current's input-referred noise
-    # falls as 1/f^2, so a stop above ADMITTANCE_STOP_HZ weighs little.
-    peak = np.maximum.accumulate(real)
-    falling = np.nonzero(real < peak * math.exp(-ADMITTANCE_WORST))[0]
-    if falling.size:
-        freq, real = freq[:falling[0]], real[:falling[0]]
-    if freq.size < 8 or freq[-1] < ADMITTANCE_STOP_HZ:
-        raise ModelError(f"admittance: the real part falls from {freq[-1]:.3g} Hz on, below "
-                         f"{ADMITTANCE_STOP_HZ:g} Hz")
-    measured = np.log(real)
-
-    # each branch as log conductance and log corner frequency
-    def pairs(p):
-        branches = []
-        for n in range(len(p) // 2):
-            branch_conductance_s, corner = math.exp(p[2 * n]), math.exp(p[2 * n + 1])
-            branches.append((1 / branch_conductance_s,
-                             branch_conductance_s / (2 * np.pi * corner)))
-        return branches
-
-    def residual(p):
-        return np.log(branch_conductance(freq, conductance, pairs(p))) - measured
-
-    # start from corners where the rise passes even shares of its height
-    rise = max(np.max(real) - conductance, 1e-3 * conductance)
-    share = np.maximum.accumulate(np.clip((real - conductance) / rise, 0, 1))
-    share += 1e-9 * np.arange(share.size)
-    fitted = []
-    if np.max(np.abs(residual([]))) > ADMITTANCE_WORST:
-        for count in range(1, len(BRANCHES) + 1):
-            levels = (np.arange(count) + 0.5) / count
-            start = []
-            for level in levels:
-                corner = math.exp(np.interp(level, share, np.log(freq)))
-                start += [math.log(rise / count), math.log(corner)]
-            low = [math.log(1e-18), math.log(band[0] / 10)] * count
-            high = [math.log(1e-6), math.log(band[1] * 10)] * count
-            start = np.clip(start, np.array(low) + 1e-6, np.array(high) - 1e-6)
-            result = optimize.least_squares(residual, start, bounds=(low, high))
-            if count < len(BRANCHES) and (not result.success
-                                          or np.max(np.abs(result.fun)) > ADMITTANCE_WORST):
-                continue
-            fitted = pairs(_solved(result, "admittance", ADMITTANCE_WORST))
-            break
-
-    fitted.sort(key=lambda pair: -pair[0] * pair[1])
-    values = {}
-    for n, name in enumerate(BRANCHES):
-        resistance, capacitance = fitted[n] if n < len(fitted) else (None, 0.0)
-        values[f"r_{name}_branch_gohm"] = UNUSED_BRANCH_GOHM if resistance is None \
-            else 1e-9 * resistance
-        values[f"c_{name}_branch_ff"] = 1e15 * capacitance
-    return values, float(freq[-1])
-
-
 def capacitance(freq, current, band=CAPACITANCE_HZ):
     """Capacitance from the imaginary part of a current driven by 1 V of AC."""
     freq, current = _checked(freq, current, "capacitance")
@@ -354,156 +243,8 @@ def bench_section(text, title):
         if inside:
             lines.append(line)
     if not any(line.strip() and not line.startswith("*") for line in lines):
-        raise ModelError(f"the noise bench has no section '{title}'")
+        raise ModelError(f"the deck has no section '{title}'")
     return "\n".join(lines).strip("\n")
-
-
-def amp_deck(header, netlist):
-    return f"""\
-cowbird OTA and output stage, open loop for the model fit
-.include {header}
-.include {netlist}
-.option gmin=1e-15
-.option sparse
-
-{SUPPLIES}
-roff   off   0     10k
-
-* ---------------------------------------------------------------- amplifier
-xbias  vdd 0 code0 code1 code2 code3 code4 ibiasb  cowbird_bias
-vib    ibias ibiasb 0
-xota   vdd 0 inp inn o1 out ibias pbias              cowbird_ota
-xout   vdd 0 o1 out pbias off                        cowbird_output
-cload  out   0     10p
-* set to 1 F for the input capacitance, so that o1 holds still as in closed loop
-cfreeze o1   0     1e-18
-
-* ---------------------------------------------------------------- input and servo
-* out returns to inn through a 1e12 s low-pass, as in the open-loop bench.
-* For the swing sweep the servo's gain goes to 0 and vhold holds inn.
-vcm    cm    0     dc {VREF} ac 0
-vin    inp   cm    dc 0 ac 1
-eservo loop  0     out 0 1
-vhold  srv   loop  0
-rservo srv   inn   1e12
-cservo inn   cm    1
-
-.control
-set num_threads=1
-op
-let ibias_ua = 1e6*i(vib)
-let offset_uv = 1e6*(v(inn) - v(inp))
-let inn_op = v(inn)
-set inn_op = "$&inn_op"
-echo "value ibias_ua $&ibias_ua"
-echo "value offset_uv $&offset_uv"
-echo "value out_v $&v(out)"
-
-* open loop
-ac dec 10 0.1 10meg
-write amp_ac.raw v(out) v(inp) v(cm)
-noise v(out) vin dec 10 0.1 100k
-setplot noise1
-write amp_noise.raw inoise_spectrum
-
-* common-mode gain at the mains frequency
-alter @vin[acmag] = 0
-alter @vcm[acmag] = 1
-ac lin 1 50 50
-write amp_cm.raw v(out) v(cm)
-alter @vin[acmag] = 1
-alter @vcm[acmag] = 0
-ac lin 1 50 50
-write amp_dm.raw v(out) v(inp) v(cm)
-
-* input capacitance, differential then common mode
-alter cfreeze = 1
-ac dec 5 1 1k
-write amp_cap_diff.raw i(vin)
-alter @vin[acmag] = 0
-alter @vcm[acmag] = 1
-ac dec 5 1 1k
-write amp_cap_cm.raw i(vin) i(vcm)
-
-* output swing, loop open
-alter eservo gain = 0
-alter vhold dc = $inn_op
-dc vin -1m 1m 100u
-write amp_swing.raw v(out)
-.endc
-
-.end
-"""
-
-
-def gate_network(header, netlist):
-    return f"""\
-.include {header}
-.include {netlist}
-.option gmin=1e-15
-* A shunt on every node helps the op settle the fA nodes inside the network.
-* Without it an earlier network failed Newton and gmin stepping at ss and
-* 0 C, and the op ended in a transient one. 1e-18 S a node moves the gate
-* conductances by under 0.1%.
-.option gshunt=1e-18
-
-{SUPPLIES}
-
-* ---------------------------------------------------------------- bias
-* A kit pfet diode of the OTA reference's size stands in for the OTA, as in
-* the element bench.
-xbias  vdd 0 code0 code1 code2 code3 code4 pbias  cowbird_bias
-xref   pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=8 ad=46.4 as=46.4 pd=320.6 ps=320.6
-
-* ---------------------------------------------------------------- network
-vrgp   restore_gp 0 0
-vrgn   restore_gn 0 0
-vsgp   settle_gp  0 0
-vsgn   settle_gn  0 0
-vref   vref  0     {VREF}
-* Sources hold the inputs, so that the electrode resistance stays out of
-* the gates' admittance.
-vinp   inp   0     0
-vinn   inn   0     0
-vgp    gp    0     {VREF} ac 0
-vgn    gn    0     {VREF} ac 0
-vout   out   0     {VREF} ac 0
-xfb    inp inn gp gn out vref restore_gp restore_gn settle_gp settle_gn vdd pbias 0
-+      cowbird_feedback"""
-
-
-def gate_deck(header, netlist, vdig):
-    runs = []
-    for state, levels in STATES.items():
-        runs.append(f"* {state}")
-        if levels:
-            runs += ["alter vrgn dc = 0", "alter vsgp dc = 0", "alter vsgn dc = 0"]
-            runs += [f"alter {source} dc = {vdig:g}" for source in levels]
-        for name, driven, current, _ in DRIVES:
-            runs += [f"alter @{source}[acmag] = {int(source == driven)}"
-                     for _, source, _, _ in DRIVES]
-            runs += [f"ac dec {AC_DECADE} {AC_HZ[0]:g} {AC_HZ[1]:g}",
-                     f"write gate_{state}_{name}.raw {current}"]
-    runs = "\n".join(runs)
-    return f"""\
-cowbird feedback network elements for the model fit
-{gate_network(header, netlist)}
-
-.control
-set num_threads=1
-op
-let leak_gp = -1e15*i(vgp)
-let leak_gn = -1e15*i(vgn)
-echo "value pbias_v $&v(pbias)"
-echo "value leak_gp_fa $&leak_gp"
-echo "value leak_gn_fa $&leak_gn"
-
-* admittances in each state, one source driven at a time
-{runs}
-.endc
-
-.end
-"""
 
 
 def channel_noise_deck(bench, header, netlist):
@@ -513,63 +254,6 @@ def channel_noise_deck(bench, header, netlist):
         raise ModelError("the noise bench does not include cowbird_channel.spice exactly once")
     cells = f".include {header}\n.include {netlist}\n.include {CHANNEL}"
     return include.sub(lambda _: cells, bench)
-
-
-def model_network(card):
-    """The model's channel: Verilog-A amplifier, gates and bias, kit MIM network."""
-    rows = "\n".join(f"xcinp{n} gp inp cowbird_feedback_row\nxcinn{n} gn inn cowbird_feedback_row"
-                     for n in range(10))
-    return f"""\
-* ---------------------------------------------------------------- model
-.include {card}
-nbias  vdd 0 code0 code1 code2 code3 code4 ibias      bias
-namp   gp gn out vref restore_gn ibias vdd 0         amp
-ngp    gp vref vref restore_gp restore_gn settle_gp settle_gn gate_gp
-ngn    gn out  vref restore_gp restore_gn settle_gp settle_gn gate_gn
-
-* ---------------------------------------------------------------- MIM network
-{rows}
-xcf    gn out  sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xcfm   gp vref sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-cload  out   0     10p"""
-
-
-def model_noise_deck(bench, header, netlist, card, osdi):
-    sections = "\n\n".join(f"* ---------------------------------------------------------------- {title}\n"
-                           + bench_section(bench, title)
-                           for title in ("supplies", "code 16, normal state", "electrodes"))
-    return f"""\
-cowbird channel model input-referred noise
-.include {header}
-.include {netlist}
-.option gmin=1e-15
-.option sparse
-
-{sections}
-
-{model_network(card)}
-
-.control
-pre_osdi {osdi}
-set num_threads=1
-op
-let gp_mv = 1e3*(v(gp) - v(vref))
-let gn_mv = 1e3*(v(gn) - v(vref))
-echo "value gp_mv $&gp_mv"
-echo "value gn_mv $&gn_mv"
-echo "value out_v $&v(out)"
-noise v(out,vref) vsig dec 20 0.1 1k
-setplot noise1
-write model_noise.raw inoise_spectrum
-
-* gain at 10 Hz
-ac lin 1 10 10
-let gain_error = db((v(out) - v(vref))/(v(sigp) - v(sign))) - 40
-echo "value gain_error_db $&gain_error"
-.endc
-
-.end
-"""
 
 
 # ---------------------------------------------------------------- card
@@ -587,10 +271,10 @@ def write_card(path, corner, amp, gp, gn, bias):
 * Fitted model cards of the channel at {corner}
 * ------------------------------------------------------------------------
 * Every value comes from this corner's block runs. The gate conductances
-* are read at {AC_HZ[0]:g} Hz in AC runs of the feedback network, the settle
-* paths in their own states, and the gate branches follow the real part of
-* each gate's admittance up to {AC_HZ[1]:g} Hz. A branch with no capacitance is
-* unused. r_switch and input_range_v keep the module's defaults.
+* are slopes of DC currents in the feedback network, the settle paths in
+* their own states, so each gate element carries 4kT times its DC
+* conductance and no branch. r_switch and input_range_v keep the module's
+* defaults.
 
 {card("amp", "cowbird_amp", amp)}
 
@@ -606,20 +290,17 @@ def write_card(path, corner, amp, gp, gn, bias):
 # ---------------------------------------------------------------- runs
 
 def simulate(folder, name, text):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise ModelError(f"ngspice exited with {result.returncode} on {name}, see {name}.log")
-    failures = [line for line in log.splitlines() if FAILURE_TEXT.search(line)]
-    if failures:
-        raise ModelError(f"{name}: ngspice reported: {failures[0].strip()}")
-    return log
+    try:
+        return ngspice.run(folder, name, text)
+    except ngspice.NgspiceError as error:
+        raise ModelError(str(error)) from None
+
+
+def bench_deck(name, header, netlist, values):
+    try:
+        return ngspice.bench_deck(name, header, netlist, values)
+    except ngspice.NgspiceError as error:
+        raise ModelError(str(error)) from None
 
 
 def compile_model(folder):
@@ -631,15 +312,6 @@ def compile_model(folder):
     if result.returncode != 0 or not osdi.is_file():
         raise ModelError(f"openvaf failed on {MODEL_SOURCE.name}: {result.stderr.strip()[-300:]}")
     return osdi
-
-
-def integrated_uvrms(folder, name):
-    plot = read_plot(folder, name, "frequency", noise.VECTOR)
-    try:
-        return 1e6 * noise.integrate(plot.real("frequency"), plot.real(noise.VECTOR),
-                                     noise.BAND_LOW_HZ, noise.BAND_HIGH_HZ)
-    except noise.NoiseError as error:
-        raise ModelError(f"{name}: {error}") from None
 
 
 def fit_amplifier(folder, log):
@@ -681,69 +353,75 @@ def fit_amplifier(folder, log):
     return fitted
 
 
-def read_admittance(folder, stem, current, sign):
-    """Frequency and admittance of one AC run of the gate deck."""
-    plot = read_plot(folder, f"{stem}.raw", "frequency", current)
-    freq = plot.real("frequency")
-    ends = np.array([freq[0], freq[-1]]) if freq.size >= 2 else np.array([np.nan, np.nan])
-    if not np.allclose(ends, AC_HZ, rtol=1e-6, atol=0):
-        raise ModelError(f"{stem}.raw runs from {freq[0]:g} to {freq[-1]:g} Hz, "
-                         f"not {AC_HZ[0]:g} to {AC_HZ[1]:g} Hz")
-    return freq, sign * plot[current]
+def fit_gates(values):
+    """Gate element cards from the DC conductances of the gate deck.
 
-
-def fit_gates(folder, log):
-    leak = read_values(log, ["leak_gp_fa", "leak_gn_fa"])
-    runs, conductance = {}, {}
-    for state in STATES:
-        for name, _, current, sign in DRIVES:
-            runs[state, name] = read_admittance(folder, f"gate_{state}_{name}", current, sign)
-            conductance[state, name] = float(runs[state, name][1][0].real)
-
-    gates, tops = {}, {}
-    for gate in ("gp", "gn"):
-        # gp's outer terminal is vref, so all of its conductance is the pseudo-resistance
-        if gate == "gp":
-            paths = {
-                "pseudo":        conductance["normal", "gp"],
-                "input settle":  conductance["input", "gp"] - conductance["normal", "gp"],
-                "output settle": conductance["output", "gp"] - conductance["normal", "gp"],
-            }
-        else:
-            paths = {
-                "pseudo":        conductance["normal", "out"],
-                "shunt":         conductance["normal", "gn"] - conductance["normal", "out"],
-                "input settle":  conductance["input", "gn"] - conductance["normal", "gn"],
-                "output settle": conductance["output", "out"] - conductance["normal", "out"],
-            }
-        for path, value in paths.items():
-            if value <= 0:
+    gp's outer terminal is vref, so all of its conductance is the
+    pseudo-resistance. At gn the element to out is the pseudo-resistance and
+    the rest of the gate's conductance is a shunt to vref.
+    """
+    siemens = {name: 1e-12 * values[name] for name in GATE_VALUES}
+    paths = {
+        "gp": {
+            "pseudo":        siemens["g_normal_gp_ps"],
+            "input settle":  siemens["g_input_gp_ps"] - siemens["g_normal_gp_ps"],
+            "output settle": siemens["g_output_gp_ps"] - siemens["g_normal_gp_ps"],
+        },
+        "gn": {
+            "pseudo":        siemens["g_normal_out_ps"],
+            "shunt":         siemens["g_normal_gn_ps"] - siemens["g_normal_out_ps"],
+            "input settle":  siemens["g_input_gn_ps"] - siemens["g_normal_gn_ps"],
+            "output settle": siemens["g_output_out_ps"] - siemens["g_normal_out_ps"],
+        },
+    }
+    gates = {}
+    for gate, conductances in paths.items():
+        for path, value in conductances.items():
+            if not value > 0:
                 raise ModelError(f"{gate} {path} conductance {value:.3g} S is not positive")
-
-        try:
-            branches, tops[gate] = fit_admittance(*runs["normal", gate],
-                                                  conductance["normal", gate])
-        except ModelError as error:
-            raise ModelError(f"{gate} {error}") from None
-
-        gates[gate] = {"r_pseudo_gohm": 1e-9 / paths["pseudo"]}
-        if "shunt" in paths:
-            gates[gate]["g_shunt_ps"] = 1e12 * paths["shunt"]
-        gates[gate] |= branches
+        gates[gate] = {"r_pseudo_gohm": 1e-9 / conductances["pseudo"]}
+        if "shunt" in conductances:
+            gates[gate]["g_shunt_ps"] = 1e12 * conductances["shunt"]
         gates[gate] |= {
-            "i_leak_fa":            leak[f"leak_{gate}_fa"],
-            "r_input_settle_gohm":  1e-9 / paths["input settle"],
-            "r_output_settle_gohm": 1e-9 / paths["output settle"],
+            "i_leak_fa":            values[f"leak_{gate}_fa"],
+            "r_input_settle_gohm":  1e-9 / conductances["input settle"],
+            "r_output_settle_gohm": 1e-9 / conductances["output settle"],
         }
-    return gates, tops
+    return gates
 
 
-def gate_conductance(values, freq_hz):
-    """Re(Y) of a fitted gate element in the normal state, in S."""
-    conductance = 1e-9 / values["r_pseudo_gohm"] + 1e-12 * values.get("g_shunt_ps", 0.0)
-    branches = [(1e9 * values[f"r_{name}_branch_gohm"], 1e-15 * values[f"c_{name}_branch_ff"])
-                for name in BRANCHES]
-    return float(branch_conductance([freq_hz], conductance, branches)[0])
+def gate_conductance(card):
+    """Conductance of a gate element in the normal state, in S."""
+    return 1e-9 / card["r_pseudo_gohm"] + 1e-12 * card.get("g_shunt_ps", 0.0)
+
+
+def model_input_noise(folder, gates, temp):
+    """Total, amplifier and gate parts of the model's input noise.
+
+    The gate elements' noise is 4kT G through each gate's transfer, and the
+    amplifier part is what the model's .noise holds beyond it.
+    """
+    spectrum = read_plot(folder, "model_noise.raw", "frequency", noise.VECTOR)
+    transfers = read_plot(folder, "model_gate.raw", "frequency", "z_gp", "z_gn")
+    freq = spectrum.real("frequency")
+    if transfers.real("frequency").shape != freq.shape \
+            or not np.allclose(transfers.real("frequency"), freq, rtol=1e-9, atol=0):
+        raise ModelError("model_gate.raw and model_noise.raw do not share one frequency grid")
+    try:
+        conductance = {gate: np.full(freq.shape, gate_conductance(gates[gate]), dtype=complex)
+                       for gate in noise.GATES}
+        transfer = {gate: transfers[f"z_{gate}"] for gate in noise.GATES}
+        gate_power = sum(noise.gate_noise_power(conductance[gate], transfer[gate], temp)
+                         for gate in noise.GATES)
+        total_power = spectrum.real(noise.VECTOR) ** 2
+        band = (freq >= noise.BAND_LOW_HZ) & (freq <= noise.BAND_HIGH_HZ)
+        excess = np.max((gate_power - total_power)[band] / total_power[band])
+        if excess > GATE_SHARE_SLACK:
+            raise ModelError(f"the model's gate noise exceeds its whole .noise by {excess:.2%}")
+        amplifier = np.sqrt(np.maximum(total_power - gate_power, 0.0))
+        return noise.combine(freq, amplifier, conductance, transfer, temp)
+    except noise.NoiseError as error:
+        raise ModelError(f"model noise: {error}") from None
 
 
 def run():
@@ -753,22 +431,22 @@ def run():
     for path in (NOISE_BENCH, CHANNEL, MODEL_SOURCE):
         if not path.is_file():
             raise ModelError(f"missing file {path}")
-    bench = NOISE_BENCH.read_text()
+    supplies = {"vdd": f"{vdd:g}", "vdig": f"{vdig:g}"}
 
     # amplifier
-    log = simulate(folder, "model_amp", amp_deck(header, netlist))
+    log = simulate(folder, "model_amp", bench_deck("model_amp.sp", header, netlist, supplies))
     amp = fit_amplifier(folder, log)
 
     # gate elements
-    log = simulate(folder, "model_gate", gate_deck(header, netlist, vdig))
-    gates, tops = fit_gates(folder, log)
+    log = simulate(folder, "model_gate", bench_deck("model_gate.sp", header, netlist, supplies))
+    gates = fit_gates(read_values(log, ["leak_gp_fa", "leak_gn_fa", *GATE_VALUES]))
 
     # bias against the trim code
     points = [(f"c{code}", code, vdd, temp) for code in TRIM_CODES]
     try:
         currents = trim.simulate(folder, "model_trim", str(header), str(netlist),
                                  trim.probe_device(), vdig, points)
-    except trim.TrimError as error:
+    except (trim.TrimError, ngspice.NgspiceError) as error:
         raise ModelError(f"trim sweep: {error}") from None
     bias = fit_trim(list(TRIM_CODES), [currents[f"c{code}"] for code in TRIM_CODES])
 
@@ -781,36 +459,45 @@ def run():
     write_card(card, corner, amp_card, gates["gp"], gates["gn"], bias)
     osdi = compile_model(folder)
 
-    # transistor channel and model noise
-    simulate(folder / "channel", "noise", channel_noise_deck(bench, header, netlist))
+    # reference: transistor .noise plus 4kT Re(Y) of each gate network
+    simulate(folder / "channel", "noise", channel_noise_deck(NOISE_BENCH.read_text(),
+                                                             header, netlist))
     try:
-        transistor = noise.total_input_noise(folder / "channel", temp)
+        reference = noise.total_input_noise(folder / "channel", temp)
     except (noise.NoiseError, rawfile.RawFileError) as error:
-        raise ModelError(f"transistor noise: {error}") from None
-    log = simulate(folder, "model_noise", model_noise_deck(bench, header, netlist, card, osdi))
+        raise ModelError(f"reference noise: {error}") from None
+
+    # model
+    log = simulate(folder, "model_noise",
+                   bench_deck("model_noise.sp", header, netlist,
+                              supplies | {"card": card, "osdi": osdi}))
     checks = read_values(log, ["gp_mv", "gn_mv", "out_v", "gain_error_db"])
-    if abs(checks["gp_mv"]) > 2 or abs(checks["gn_mv"]) > 2:
+    if abs(checks["gp_mv"]) > GATE_MV_LIMIT or abs(checks["gn_mv"]) > GATE_MV_LIMIT:
         raise ModelError(f"model gates sit {checks['gp_mv']:.3g} and {checks['gn_mv']:.3g} mV "
                          f"from vref")
-    model = integrated_uvrms(folder, "model_noise.raw")
+    model = model_input_noise(folder, gates, temp)
 
-    # Re(Y) of each gate at the frequency where the noise bench prints it
-    total = transistor.total_uvrms
-    model_g = {gate: 1e12 * gate_conductance(gates[gate], noise.CONDUCTANCE_HZ)
-               for gate in ("gp", "gn")}
+    def error_pct(value, against):
+        return 100 * abs(value - against) / against
+
+    print("model noise against the transistor .noise plus 4kT Re(Y) of each gate network "
+          f"at its AC admittance, {noise.BAND_LOW_HZ:g} to {noise.BAND_HIGH_HZ:g} Hz")
     figures = [
-        ("noise_error_pct",                  100 * abs(model - total) / total),
-        ("model_noise_uvrms",                model),
-        ("transistor_noise_uvrms",           total),
-        ("transistor_amplifier_noise_uvrms", transistor.amplifier_uvrms),
-        ("transistor_gate_noise_uvrms",      transistor.gate_uvrms),
-        ("transistor_g_gp_ps",               transistor.g_gp_ps),
-        ("transistor_g_gn_ps",               transistor.g_gn_ps),
-        ("model_g_gp_ps",                    model_g["gp"]),
-        ("model_g_gn_ps",                    model_g["gn"]),
-        ("admittance_fit_top_gp_hz",         tops["gp"]),
-        ("admittance_fit_top_gn_hz",         tops["gn"]),
-        ("gain_error_db",                    checks["gain_error_db"]),
+        ("noise_error_pct",                 error_pct(model.total_uvrms, reference.total_uvrms)),
+        ("noise_amp_error_pct",             error_pct(model.amplifier_uvrms,
+                                                      reference.amplifier_uvrms)),
+        ("noise_gate_error_pct",            error_pct(model.gate_uvrms, reference.gate_uvrms)),
+        ("model_noise_uvrms",               model.total_uvrms),
+        ("model_amplifier_noise_uvrms",     model.amplifier_uvrms),
+        ("model_gate_noise_uvrms",          model.gate_uvrms),
+        ("reference_noise_uvrms",           reference.total_uvrms),
+        ("reference_amplifier_noise_uvrms", reference.amplifier_uvrms),
+        ("reference_gate_noise_uvrms",      reference.gate_uvrms),
+        ("reference_g_gp_ps",               reference.g_gp_ps),
+        ("reference_g_gn_ps",               reference.g_gn_ps),
+        ("model_g_gp_ps",                   1e12 * gate_conductance(gates["gp"])),
+        ("model_g_gn_ps",                   1e12 * gate_conductance(gates["gn"])),
+        ("gain_error_db",                   checks["gain_error_db"]),
     ]
     figures += [(key, value) for key, value in amp_card.items()]
     for gate in ("gp", "gn"):
@@ -830,7 +517,8 @@ def finite_run():
 
 
 def main():
-    return command.main("model", finite_run, (ModelError, trim.TrimError, OSError, ValueError),
+    return command.main("model", finite_run,
+                        (ModelError, trim.TrimError, ngspice.NgspiceError, OSError, ValueError),
                         number_format=".6g")
 
 

@@ -6,12 +6,11 @@
 import math
 import os
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
-from cowbird import command, kit
+from cowbird import command, kit, ngspice
 
 TARGET_UA      = 1.0
 SEARCH_VDD     = 1.2
@@ -22,8 +21,6 @@ LIMITS_FILE    = Path(__file__).resolve().parent.parent / "signoff" / "cowbird.l
 
 POINT_LINE    = re.compile(r"^trimpoint\s+(\w+)\s+(\S+)\s+(\S+)\s*$")
 ANALYSIS_TEMP = re.compile(r"Doing analysis at TEMP = (\S+)")
-FAILURE_TEXT  = re.compile(r"error|aborted|no convergence|singular|timestep too small",
-                           re.IGNORECASE)
 
 
 class TrimError(RuntimeError):
@@ -80,8 +77,8 @@ def probe_device(name=None):
 
 # ---------------------------------------------------------------- deck
 
-def write_deck(path, header, netlist, probe, vdig, points):
-    """Write a deck with one operating point per (label, code, vdd, temp)."""
+def deck(header, netlist, probe, vdig, points):
+    """A deck with one operating point per (label, code, vdd, temp)."""
     lines = [
         "cowbird_bias trim points",
         f".include {header}",
@@ -110,15 +107,15 @@ def write_deck(path, header, netlist, probe, vdig, points):
         lines.append("op")
         lines.append(f'echo "trimpoint {label} $curplot $&i(vprobe)"')
     lines += [".endc", ".end", ""]
-    Path(path).write_text("\n".join(lines))
+    return "\n".join(lines)
 
 
 def read_points(log, points):
-    """Currents in uA by label, from an ngspice log of `write_deck`'s deck.
+    """Currents in uA by label, from the ngspice log of a `deck` run.
 
     Each point must appear once, from its own analysis, at its own temperature.
     """
-    failures = [line for line in log.splitlines() if FAILURE_TEXT.search(line)]
+    failures = [line for line in log.splitlines() if ngspice.FAILURE_TEXT.search(line)]
     if failures:
         raise TrimError(f"ngspice reported: {failures[0].strip()}")
 
@@ -152,14 +149,10 @@ def read_points(log, points):
 
 
 def simulate(directory, name, header, netlist, probe, vdig, points):
-    deck = Path(directory) / f"{name}.sp"
-    write_deck(deck, header, netlist, probe, vdig, points)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (Path(directory) / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise TrimError(f"ngspice exited with {result.returncode}, see {name}.log")
+    try:
+        log = ngspice.run(directory, name, deck(header, netlist, probe, vdig, points))
+    except ngspice.NgspiceError as error:
+        raise TrimError(str(error)) from None
     return read_points(log, points)
 
 

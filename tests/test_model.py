@@ -8,7 +8,7 @@ import math
 import numpy as np
 import pytest
 
-from cowbird import model, rawfile
+from cowbird import model, ngspice, noise, rawfile
 from cowbird.model import ModelError
 from cowbird.rawfile import Plot
 
@@ -82,89 +82,6 @@ def test_trim_fit_rejects_a_dead_code():
         model.fit_trim(np.arange(32), currents)
 
 
-GATE_CONDUCTANCE = 1.1e-12
-GATE_BRANCHES    = ((610e9, 58e-15), (190e9, 13e-15))
-
-
-def gate_admittance(freq, conductance=GATE_CONDUCTANCE, branches=GATE_BRANCHES):
-    omega = 2 * np.pi * freq
-    admittance = np.full(freq.shape, conductance, dtype=complex) + 1j * omega * 20e-12
-    for resistance, capacitance in branches:
-        admittance += 1 / (resistance + 1 / (1j * omega * capacitance))
-    return admittance
-
-
-def test_admittance_fit():
-    freq = np.logspace(-1, 3, 41)
-    fitted, top = model.fit_admittance(freq, gate_admittance(freq), GATE_CONDUCTANCE)
-    assert close(top, 1e3, 1e-9)
-    for name, (resistance, capacitance) in zip(model.BRANCHES, GATE_BRANCHES):
-        assert close(fitted[f"r_{name}_branch_gohm"], 1e-9 * resistance, 0.02)
-        assert close(fitted[f"c_{name}_branch_ff"], 1e15 * capacitance, 0.02)
-
-
-def test_admittance_fit_of_one_branch_leaves_the_other_unused():
-    freq = np.logspace(-1, 3, 41)
-    admittance = gate_admittance(freq, branches=GATE_BRANCHES[:1])
-    fitted, _ = model.fit_admittance(freq, admittance, GATE_CONDUCTANCE)
-    assert close(fitted["r_slow_branch_gohm"], 610.0, 0.02)
-    assert close(fitted["c_slow_branch_ff"], 58.0, 0.02)
-    assert fitted["c_fast_branch_ff"] == 0.0
-    assert fitted["r_fast_branch_gohm"] == model.UNUSED_BRANCH_GOHM
-
-
-def test_flat_admittance_needs_no_branch():
-    freq = np.logspace(-1, 3, 41)
-    admittance = gate_admittance(freq, branches=()) * (1 + 0.03 * np.sin(np.log(freq)))
-    fitted, _ = model.fit_admittance(freq, admittance, GATE_CONDUCTANCE)
-    assert fitted["c_slow_branch_ff"] == 0.0 and fitted["c_fast_branch_ff"] == 0.0
-
-
-def test_admittance_fit_reads_the_branches_back():
-    freq = np.logspace(-1, 3, 41)
-    fitted, _ = model.fit_admittance(freq, gate_admittance(freq), GATE_CONDUCTANCE)
-    values = {"r_pseudo_gohm": 1e-9 / GATE_CONDUCTANCE} | fitted
-    for point in (0.5, 10.0, 250.0):
-        expected = gate_admittance(np.array([point]))[0].real
-        assert close(model.gate_conductance(values, point), expected, 0.01)
-
-
-def test_admittance_fit_with_a_dc_conductance_twice_too_large_fails():
-    freq = np.logspace(-1, 3, 41)
-    with pytest.raises(ModelError):
-        model.fit_admittance(freq, gate_admittance(freq), 2 * GATE_CONDUCTANCE)
-
-
-def test_admittance_fit_that_misses_fails():
-    freq = np.logspace(-1, 3, 41)
-    step = 1 + 2 / (1 + np.exp(-(np.log10(freq) - 1) / 0.03))
-    with pytest.raises(ModelError):
-        model.fit_admittance(freq, GATE_CONDUCTANCE * step, GATE_CONDUCTANCE)
-
-
-def test_admittance_fit_stops_where_the_real_part_falls():
-    freq = np.logspace(-1, 3, 41)
-    admittance = gate_admittance(freq) * (1 - (freq / 300) ** 2)
-    fitted, top = model.fit_admittance(freq, admittance, GATE_CONDUCTANCE)
-    assert 40 < top < 200
-    assert close(fitted["r_slow_branch_gohm"], 610.0, 0.1)
-
-
-def test_admittance_that_falls_early_fails():
-    freq = np.logspace(-1, 3, 41)
-    admittance = gate_admittance(freq) * (1 - (freq / 20) ** 2)
-    with pytest.raises(ModelError):
-        model.fit_admittance(freq, admittance, GATE_CONDUCTANCE)
-
-
-def test_admittance_fit_rejects_a_negative_real_part():
-    freq = np.logspace(-1, 3, 41)
-    admittance = gate_admittance(freq)
-    admittance[20] = -admittance[20].real + 1j * admittance[20].imag
-    with pytest.raises(ModelError):
-        model.fit_admittance(freq, admittance, GATE_CONDUCTANCE)
-
-
 def test_swing_fit():
     vin = np.linspace(-1e-3, 1e-3, 21)
     out = model.soft_limit(0.5 + 10 ** (78 / 20) * vin, 0.03, 1.17, 0.1)
@@ -184,6 +101,111 @@ def test_capacitance_that_moves_fails():
     freq = np.logspace(0, 3, 16)
     with pytest.raises(ModelError):
         model.capacitance(freq, 1j * 2 * np.pi * freq * np.linspace(3e-12, 6e-12, 16))
+
+
+# ---------------------------------------------------------------- gate elements
+
+GATE_VALUES = {
+    "leak_gp_fa":      0.01,
+    "leak_gn_fa":      0.02,
+    "g_normal_gp_ps":  0.64,
+    "g_normal_gn_ps":  0.66,
+    "g_normal_out_ps": 0.13,
+    "g_input_gp_ps":   48.1,
+    "g_input_gn_ps":   48.2,
+    "g_output_gp_ps":  2.12,
+    "g_output_out_ps": 1.13,
+}
+
+
+def test_gate_cards_from_dc_conductances():
+    gates = model.fit_gates(GATE_VALUES)
+    assert close(gates["gp"]["r_pseudo_gohm"], 1e3 / 0.64, 1e-9)
+    assert "g_shunt_ps" not in gates["gp"]
+    assert close(gates["gn"]["r_pseudo_gohm"], 1e3 / 0.13, 1e-9)
+    assert close(gates["gn"]["g_shunt_ps"], 0.66 - 0.13, 1e-9)
+    assert close(gates["gp"]["r_input_settle_gohm"], 1e3 / (48.1 - 0.64), 1e-9)
+    assert close(gates["gn"]["r_input_settle_gohm"], 1e3 / (48.2 - 0.66), 1e-9)
+    assert close(gates["gp"]["r_output_settle_gohm"], 1e3 / (2.12 - 0.64), 1e-9)
+    assert close(gates["gn"]["r_output_settle_gohm"], 1e3 / (1.13 - 0.13), 1e-9)
+    assert gates["gn"]["i_leak_fa"] == 0.02
+
+
+def test_gate_conductance_is_the_whole_dc_conductance():
+    gates = model.fit_gates(GATE_VALUES)
+    assert close(model.gate_conductance(gates["gp"]), 0.64e-12, 1e-9)
+    assert close(model.gate_conductance(gates["gn"]), 0.66e-12, 1e-9)
+
+
+@pytest.mark.parametrize("name, value", [
+    ("g_normal_gn_ps", 0.12),
+    ("g_input_gp_ps", 0.64),
+    ("g_output_out_ps", 0.1),
+    ("g_normal_gp_ps", 0.0),
+])
+def test_gate_path_that_is_not_positive_fails(name, value):
+    with pytest.raises(ModelError):
+        model.fit_gates(GATE_VALUES | {name: value})
+
+
+def write_model_runs(folder, freq, total, transfers):
+    spectrum = Plot("model", "Noise Spectral Density Curves", ("real",),
+                    ["frequency", noise.VECTOR], ["frequency", "voltage-density"],
+                    {"frequency": freq, noise.VECTOR: total})
+    rawfile.write(folder / "model_noise.raw", [spectrum])
+    vectors = {"frequency": freq + 0j} | {f"z_{gate}": transfers[gate] for gate in noise.GATES}
+    gate = Plot("model", "AC Analysis", ("complex",), list(vectors),
+                ["frequency", "impedance", "impedance"], vectors)
+    rawfile.write(folder / "model_gate.raw", [gate])
+
+
+def model_case(freq):
+    gates = model.fit_gates(GATE_VALUES)
+    transfers = {"gp": 1 / (2j * np.pi * freq * 20e-12), "gn": 1 / (2j * np.pi * freq * 21e-12)}
+    amplifier = 40e-9 * np.sqrt(1 + 70 / freq)
+    gate_power = sum(noise.gate_noise_power(np.full(freq.shape, model.gate_conductance(gates[g])),
+                                            transfers[g], 27.0) for g in noise.GATES)
+    return gates, transfers, amplifier, gate_power
+
+
+def test_model_noise_splits_into_amplifier_and_gates(tmp_path):
+    freq = np.logspace(-1, 3, 81)
+    gates, transfers, amplifier, gate_power = model_case(freq)
+    write_model_runs(tmp_path, freq, np.sqrt(amplifier ** 2 + gate_power), transfers)
+    parts = model.model_input_noise(tmp_path, gates, 27.0)
+    expected_amplifier = 1e6 * noise.integrate(freq, amplifier, noise.BAND_LOW_HZ,
+                                               noise.BAND_HIGH_HZ)
+    expected_gate = 1e6 * noise.integrate(freq, np.sqrt(gate_power), noise.BAND_LOW_HZ,
+                                          noise.BAND_HIGH_HZ)
+    assert close(parts.amplifier_uvrms, expected_amplifier, 1e-6)
+    assert close(parts.gate_uvrms, expected_gate, 1e-6)
+    assert close(parts.total_uvrms ** 2, expected_amplifier ** 2 + expected_gate ** 2, 0.01)
+
+
+def test_model_noise_below_its_gate_part_fails(tmp_path):
+    freq = np.logspace(-1, 3, 81)
+    gates, transfers, amplifier, gate_power = model_case(freq)
+    write_model_runs(tmp_path, freq, 0.9 * np.sqrt(gate_power), transfers)
+    with pytest.raises(ModelError):
+        model.model_input_noise(tmp_path, gates, 27.0)
+
+
+def test_model_noise_on_two_grids_fails(tmp_path):
+    freq = np.logspace(-1, 3, 81)
+    gates, transfers, amplifier, gate_power = model_case(freq)
+    write_model_runs(tmp_path, freq, np.sqrt(amplifier ** 2 + gate_power), transfers)
+    other = {gate: value[:-1] for gate, value in transfers.items()}
+    vectors = {"frequency": freq[:-1] + 0j} | {f"z_{gate}": other[gate] for gate in noise.GATES}
+    rawfile.write(tmp_path / "model_gate.raw",
+                  [Plot("model", "AC Analysis", ("complex",), list(vectors),
+                        ["frequency", "impedance", "impedance"], vectors)])
+    with pytest.raises(ModelError):
+        model.model_input_noise(tmp_path, gates, 27.0)
+
+
+def test_missing_model_run_fails(tmp_path):
+    with pytest.raises(ModelError):
+        model.model_input_noise(tmp_path, model.fit_gates(GATE_VALUES), 27.0)
 
 
 # ---------------------------------------------------------------- block results
@@ -216,52 +238,6 @@ def test_sections_come_from_the_noise_bench():
         model.bench_section(bench, "no such section")
 
 
-def test_gate_deck_holds_the_inputs_and_drives_one_source_at_a_time():
-    deck = model.gate_deck("/run/header.spice", "/run/cells.spice", 1.8)
-    assert "vinp   inp   0     0" in deck and "51k" not in deck
-    runs = deck.split("ac dec")[:-1]
-    assert len(runs) == len(model.STATES) * len(model.DRIVES)
-    for run, (_, driven, _, _) in zip(runs, model.DRIVES * len(model.STATES)):
-        drives = [line for line in run.splitlines()[-3:] if line.startswith("alter @")]
-        assert drives == [f"alter @{source}[acmag] = {int(source == driven)}"
-                          for _, source, _, _ in model.DRIVES]
-
-
-def admittance_plot(freq, current, values):
-    return Plot("ac", "AC Analysis", ("complex",), ["frequency", current],
-                ["frequency", "current"], {"frequency": freq + 0j, current: values})
-
-
-def test_admittance_reads_back(tmp_path):
-    freq = np.logspace(-3, 3, 61)
-    rawfile.write(tmp_path / "gate_normal_gp.raw",
-                  [admittance_plot(freq, "i(vgp)", -gate_admittance(freq))])
-    read_freq, admittance = model.read_admittance(tmp_path, "gate_normal_gp", "i(vgp)", -1)
-    assert np.allclose(read_freq, freq) and np.allclose(admittance, gate_admittance(freq))
-
-
-@pytest.mark.parametrize("freq", [np.logspace(-1, 3, 41), np.logspace(-3, 2, 51)])
-def test_admittance_on_another_grid_fails(tmp_path, freq):
-    rawfile.write(tmp_path / "gate_normal_gp.raw",
-                  [admittance_plot(freq, "i(vgp)", -gate_admittance(freq))])
-    with pytest.raises(ModelError):
-        model.read_admittance(tmp_path, "gate_normal_gp", "i(vgp)", -1)
-
-
-def test_missing_admittance_fails(tmp_path):
-    with pytest.raises(ModelError):
-        model.read_admittance(tmp_path, "gate_normal_gp", "i(vgp)", -1)
-
-
-def test_truncated_admittance_fails(tmp_path):
-    freq = np.logspace(-3, 3, 61)
-    path = tmp_path / "gate_normal_gp.raw"
-    rawfile.write(path, [admittance_plot(freq, "i(vgp)", -gate_admittance(freq))])
-    path.write_bytes(path.read_bytes()[:-20])
-    with pytest.raises(ModelError):
-        model.read_admittance(tmp_path, "gate_normal_gp", "i(vgp)", -1)
-
-
 def test_channel_deck_changes_only_the_include():
     bench = model.NOISE_BENCH.read_text()
     deck = model.channel_noise_deck(bench, "/run/header.spice", "/run/cells.spice")
@@ -271,3 +247,31 @@ def test_channel_deck_changes_only_the_include():
         == bench.replace(".include ../spice/cowbird_channel.spice", "")
     with pytest.raises(ModelError):
         model.channel_noise_deck(bench.replace("cowbird_channel.spice", "other.spice"), "h", "n")
+
+
+@pytest.mark.parametrize("title", ["supplies", "code 16, normal state", "electrodes"])
+def test_model_noise_deck_shares_the_noise_bench_sections(title):
+    bench = model.NOISE_BENCH.read_text()
+    assert model.bench_section(model.MODEL_NOISE.read_text(), title) \
+        == model.bench_section(bench, title)
+
+
+@pytest.mark.parametrize("name, values", [
+    ("model_amp.sp", {"vdd": 1.2, "vdig": 1.8}),
+    ("model_gate.sp", {"vdd": 1.2, "vdig": 1.8}),
+    ("model_noise.sp", {"vdd": 1.2, "vdig": 1.8, "card": "/run/card.spice",
+                        "osdi": "/run/model.osdi"}),
+])
+def test_model_decks_take_the_run_settings(name, values):
+    deck = ngspice.bench_deck(name, "/run/header.spice", "/run/cells.spice", values)
+    lines = deck.splitlines()
+    assert lines[0].startswith("cowbird") and lines[1:3] == [".include /run/header.spice",
+                                                            ".include /run/cells.spice"]
+    assert ngspice.PLACEHOLDER.search(deck) is None
+    assert deck.rstrip().endswith(".end")
+
+
+def test_gate_deck_reads_every_conductance_once():
+    deck = (ngspice.BENCH_FOLDER / "model_gate.sp").read_text()
+    for name in model.GATE_VALUES:
+        assert deck.count(f'"value {name} ') == 1

@@ -37,6 +37,21 @@ def test_shuffled():
     assert trim.closest_code(points) == 9
 
 
+# code 13 lies 4 nA above the target and code 12 9 nA below it
+ABOVE = {
+    11: 0.962,
+    12: 0.991,
+    13: 1.004,
+    14: 1.029,
+}
+
+
+@pytest.mark.parametrize("descending", [False, True])
+def test_nearest_code_above_the_target(descending):
+    points = sorted(ABOVE.items(), key=lambda point: point[1], reverse=descending)
+    assert trim.closest_code(points) == 13
+
+
 def test_other_target():
     assert trim.closest_code(CURRENTS.items(), target=1.04) == 11
 
