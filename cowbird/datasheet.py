@@ -18,20 +18,96 @@ import numpy as np
 from cowbird import noise, rawfile
 from cowbird.runs import Run, RunError
 
-ROOT        = Path(__file__).resolve().parent.parent
-CONFIG      = ROOT / "signoff" / "cowbird.toml"
-LIMITS      = ROOT / "signoff" / "cowbird.limits.toml"
-PENDING     = ROOT / "signoff" / "pending"
-CORNERS     = ("tt", "ss", "ff", "sf", "fs")
-PLOT_DPI    = 80
-STATUS_WORD = re.compile(r"^(met|missed|not measured)")
+ROOT     = Path(__file__).resolve().parent.parent
+CONFIG   = ROOT / "signoff" / "cowbird.toml"
+LIMITS   = ROOT / "signoff" / "cowbird.limits.toml"
+PENDING  = ROOT / "signoff" / "pending"
+CORNERS  = ("tt", "ss", "ff", "sf", "fs")
+PLOT_DPI = 80
 
-# benches that run without transistors
-OWN_SIMULATORS = {
-    "logic": "RTL in Icarus",
-    "flow":  "routed netlist in OpenSTA",
-    "model": "model against transistors",
+# ---------------------------------------------------------------- units
+
+PREFIXES = {"a": -18, "f": -15, "p": -12, "n": -9, "u": -6, "m": -3, "": 0,
+            "k": 3, "M": 6, "G": 9, "T": 12}
+EXPONENTS = {exponent: prefix for prefix, exponent in PREFIXES.items()}
+
+# Units outside this list (V, uVrms, dB, %, deg, ppm) keep the prefix the
+# specification states its limits in.
+SCALED_UNITS = ("V/rtHz", "ohm", "Hz", "A", "F", "S", "s")
+
+# model bench figures carry their unit in the name
+NAME_UNITS = {
+    "pct_per_code": "%/code",
+    "nv_rthz":      "nV/rtHz",
+    "uvrms":        "uVrms",
+    "gohm":         "Gohm",
+    "ppm":          "ppm",
+    "pct":          "%",
+    "db":           "dB",
+    "hz":           "Hz",
+    "ua":           "uA",
+    "fa":           "fA",
+    "ff":           "fF",
+    "pf":           "pF",
+    "ps":           "pS",
+    "uv":           "uV",
+    "ns":           "ns",
+    "v":            "V",
 }
+
+# ---------------------------------------------------------------- row groups
+
+GROUPS = (
+    ("Gain and bandwidth",
+     "The closed-loop gain, the band edges and the loop phase margin are as follows.",
+     ("gain", "bandwidth", "band_low", "phase_margin", "phase_margin_settle")),
+    ("Noise",
+     "The input-referred noise is integrated from 0.5 to 250 Hz with the noise of both gate "
+     "networks counted.",
+     ("noise", "noise_stretch")),
+    ("Rejection",
+     "Common-mode and supply rejection at 50 Hz and the mains products in the output are as follows.",
+     ("cmrr", "cmrr_nominal", "psrr", "mains_products")),
+    ("Supply, bias and trim",
+     "The supply current and the bias current at start-up and after trim are as follows.",
+     ("supply", "startup", "trim")),
+    ("Signal range",
+     "Each window margin is the source-drain voltage of a critical transistor above 4 UT. "
+     "The transient gain and distortion are taken at 0.5 Vpp out.",
+     ("headroom", "window_tail", "window_pair", "window_load", "window_output",
+      "window_tail_mismatch", "window_pair_mismatch", "window_load_mismatch",
+      "function", "function_typical")),
+    ("Gate network",
+     "The pseudo-resistors and hold elements at the amplifier inputs (`gp`, `gn`) have the "
+     "following characteristics.",
+     ("pseudo_r0_gp", "pseudo_r0_gn", "pseudo_i250_gp", "pseudo_i250_gn", "gate_sag")),
+    ("Restore and settle",
+     "The restore and settle sequence of section 5 leaves the following errors and time constants.",
+     ("restore_error", "input_settle_error", "powerup_error", "release_baseline",
+      "release_swing", "release_step", "tau_input_settle", "tau_output_settle",
+      "offset_mismatch")),
+    ("Model",
+     "The Verilog-A model is compared with the transistors at each corner.",
+     ("model_noise",)),
+    ("Control logic and flow",
+     "The control logic is simulated as RTL in Icarus and timed as a routed netlist in OpenSTA "
+     "at the flow's own slow and fast corners. No transistor corner applies to these rows.",
+     ("logic_bench", "logic_reset", "logic_setup", "logic_hold", "logic_route")),
+)
+OTHER_GROUP = ("Other rows", "The following rows belong to none of the groups above.")
+
+# friendly cell names for the netlist sentence
+CELL_WORDS = {
+    "cowbird_ota":      "the OTA core",
+    "cowbird_bias":     "the bias",
+    "cowbird_output":   "the output stage",
+    "cowbird_feedback": "the feedback network",
+}
+
+# units of the conditions that a row's `at` sets
+SETTING_UNITS = {"temp": "C", "vdd": "V"}
+
+EXTRACTED_WORDS = re.compile(r",?\s*(extracted OTA core|OTA core extracted)\b", re.IGNORECASE)
 
 
 @dataclass(frozen=True)
@@ -46,20 +122,39 @@ class Row:
     stretch: bool
 
 
+@dataclass(frozen=True)
+class Verdict:
+    met: bool | None
+    open: bool
+
+
 # ---------------------------------------------------------------- configuration
 
+def read_toml(path: Path) -> dict:
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise RunError(f"cannot read {path}: {error}") from None
+
+
+def config_files(config: Path) -> list[Path]:
+    """The configuration after the files it includes, which are named from the project's root."""
+    included = read_toml(config).get("include", [])
+    if isinstance(included, str):
+        included = [included]
+    files = []
+    for name in included:
+        files += config_files(ROOT / name)
+    return files + [config]
+
+
 def load_rows(config: Path = CONFIG) -> list[Row]:
-    """Rows of the configuration and of the limits file it includes."""
     rows = []
-    for path in (config.parent / "cowbird.limits.toml", config):
-        try:
-            with open(path, "rb") as handle:
-                data = tomllib.load(handle)
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise RunError(f"cannot read {path}: {error}") from None
-        for spec in data.get("spec", []):
+    for path in config_files(config):
+        for spec in read_toml(path).get("spec", []):
             rows.append(Row(spec["name"], spec.get("about", spec["name"]),
-                            spec["figure"].split(".")[0], spec.get("unit", ""),
+                            spec["figure"].rpartition(".")[0], spec.get("unit", ""),
                             spec.get("min"), spec.get("max"),
                             int(spec.get("samples", 0)), bool(spec.get("stretch", False))))
     if not rows:
@@ -67,61 +162,202 @@ def load_rows(config: Path = CONFIG) -> list[Row]:
     return rows
 
 
-def read_status(table: Path) -> dict[str, str]:
-    """Status of each row by its description, from the run's spec/table.md."""
-    if not table.is_file():
-        raise RunError(f"{table} is missing")
-    status = {}
-    for line in table.read_text().splitlines()[2:]:
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-        if len(cells) != 8:
-            raise RunError(f"{table} has a line with {len(cells)} columns: {line!r}")
-        if not STATUS_WORD.match(cells[7]):
-            raise RunError(f"{table} has an unknown status {cells[7]!r}")
-        word = STATUS_WORD.match(cells[7]).group(1)
-        status[cells[0]] = f"{word} (stretch)" if "stretch" in cells[7] else word
-    return status
+def cornerless_benches(config: Path = CONFIG) -> set[str]:
+    return {bench["name"] for path in config_files(config)
+            for bench in read_toml(path).get("bench", []) if bench.get("no_corners")}
+
+
+def library_cells(config: Path = CONFIG) -> list[str]:
+    cells = []
+    for path in config_files(config):
+        cells += read_toml(path).get("library", {}).get("cells", [])
+    return cells
+
+
+# ---------------------------------------------------------------- run judgement
+
+def spec_items(run: Run) -> dict[str, dict]:
+    """The spec check's items in the run's report.json, by name."""
+    if run.report is None:
+        raise RunError(f"{run.folder} is not a sign-off run (no report.json)")
+    check = run.report["checks"].get("spec")
+    if check is None:
+        raise RunError(f"{run.folder / 'report.json'} has no spec check")
+    items = {}
+    for item in check.get("items", []):
+        if "name" not in item or item.get("status") not in ("pass", "fail", "error"):
+            raise RunError(f"{run.folder / 'report.json'} has an unreadable spec item: {item!r}")
+        items[item["name"]] = item
+    if "run" in items and items["run"]["status"] == "error":
+        raise RunError(f"the run's spec check did not run: {items['run'].get('text', '')}")
+    return items
+
+
+def all_rows(run: Run, rows: list[Row], items: dict[str, dict]) -> list[Row]:
+    """The configuration's rows, followed by rows that only the run holds."""
+    known = {row.name for row in rows}
+    extra = []
+    for value in run.values:
+        if value.row not in known:
+            extra.append(Row(value.row, value.row, "", value.unit, None, None, 0, False))
+            known.add(value.row)
+    for name in items:
+        if "/" not in name and name not in known and name not in ("run", "corners"):
+            extra.append(Row(name, name, "", "", None, None, 0, False))
+            known.add(name)
+    return rows + extra
+
+
+def within(row: Row, value: float) -> bool:
+    return ((row.low is None or value >= row.low) and
+            (row.high is None or value <= row.high))
+
+
+def verdict_of(run: Run, row: Row, items: dict[str, dict]) -> Verdict:
+    values = run.rows(row.name)
+    limited = row.low is not None or row.high is not None
+    own = all(within(row, value.value) for value in values) if values and limited else None
+    item = items.get(row.name)
+
+    if item is None or row.stretch:
+        if values and limited and not row.stretch:
+            raise RunError(f"the spec check of {run.folder} judged no row {row.name}, "
+                           "though spec/values.csv holds its figures")
+        return Verdict(own, False)
+
+    passed = item["status"] == "pass"
+    if passed and own is False:
+        raise RunError(f"report.json passes {row.name}, but its figures in spec/values.csv "
+                       "break the configured limits")
+    return Verdict(passed, "pending" in item)
+
+
+def status_text(row: Row, verdict: Verdict, measured: bool) -> str:
+    if not measured:
+        word = "not measured"
+    elif verdict.met is None:
+        word = "measured"
+    else:
+        word = "met" if verdict.met else "not met"
+    if verdict.open:
+        word += " (open)"
+    if row.stretch:
+        word += " (stretch)"
+    return word
 
 
 # ---------------------------------------------------------------- formatting
 
-def number(value: float | None) -> str:
+def plain(value: float, digits: int = 3) -> str:
+    """A number to so many significant digits, without an exponent or trailing zeros."""
+    if value == 0 or not math.isfinite(value):
+        return f"{value:g}"
+    rounded = float(f"{value:.{digits}g}")
+    decimals = max(digits - 1 - math.floor(math.log10(abs(rounded))), 0)
+    text = f"{rounded:.{decimals}f}"
+    if "." in text:
+        text = text.rstrip("0").rstrip(".")
+    return text
+
+
+def joined(number: str, unit: str) -> str:
+    if not unit:
+        return number
+    return f"{number}{unit}" if unit.startswith("%") else f"{number} {unit}"
+
+
+def prefixed(value: float, unit: str, digits: int = 3) -> tuple[str, str]:
+    if value == 0 or not math.isfinite(value):
+        return f"{value:g}", unit
+    rounded = float(f"{value:.{digits}g}")
+    exponent = 3 * math.floor(math.log10(abs(rounded)) / 3)
+    exponent = min(max(exponent, min(EXPONENTS)), max(EXPONENTS))
+    return plain(rounded / 10 ** exponent, digits), EXPONENTS[exponent] + unit
+
+
+def engineering(value: float, unit: str, digits: int = 3) -> str:
+    """A value in a base unit (Hz, s, A, F, ohm) with the SI prefix that suits it."""
+    return joined(*prefixed(value, unit, digits))
+
+
+def split_unit(unit: str) -> tuple[float, str] | None:
+    """Scale and base of a unit that is printed with its own prefix, as (1e-6, "A") for uA."""
+    for base in SCALED_UNITS:
+        prefix = unit[:-len(base)]
+        if unit.endswith(base) and prefix in PREFIXES:
+            return 10.0 ** PREFIXES[prefix], base
+    return None
+
+
+def figure_parts(value: float, unit: str, digits: int = 3) -> tuple[str, str]:
+    scaled = split_unit(unit)
+    if value == 0:
+        return "0", unit
+    if scaled:
+        return prefixed(value * scaled[0], scaled[1], digits)
+    # the gain window is 1 dB wide, so figures in dB keep a fourth digit
+    if unit == "dB":
+        digits = max(digits, 4)
+    return plain(value, digits), unit
+
+
+def quantity(value: float | None, unit: str, digits: int = 3) -> str:
+    """A figure in a row's unit, as the datasheet prints it."""
     if value is None:
         return ""
-    if value == 0:
-        return "0"
-    magnitude = abs(value)
-    if magnitude >= 1e4 or magnitude < 1e-2:
-        return f"{value:.3g}"
-    return f"{value:.4g}"
+    return joined(*figure_parts(value, unit, digits))
 
 
 def limit_text(row: Row) -> str:
-    parts = []
+    if row.low is not None and row.high is not None:
+        (low, low_unit), (high, high_unit) = (figure_parts(bound, row.unit)
+                                              for bound in (row.low, row.high))
+        if low_unit == high_unit:
+            return f"{low} to {joined(high, high_unit)}"
+        return f"{joined(low, low_unit)} to {joined(high, high_unit)}"
     if row.low is not None:
-        parts.append(f"min {number(row.low)}")
+        return f"at least {quantity(row.low, row.unit)}"
     if row.high is not None:
-        parts.append(f"max {number(row.high)}")
-    text = ", ".join(parts)
-    return f"{text} (stretch)" if row.stretch else text
+        return f"at most {quantity(row.high, row.unit)}"
+    return "none configured"
 
 
-def netlist_of(run: Run, row: Row) -> str:
-    if row.bench in OWN_SIMULATORS:
-        return OWN_SIMULATORS[row.bench]
-    tag = run.netlist_tag(row.bench)
-    return tag.replace(", other blocks schematic", "")
+def name_unit(name: str) -> tuple[str, str]:
+    """A printed figure's name without its unit suffix, and that unit."""
+    for suffix, unit in NAME_UNITS.items():
+        if name.endswith("_" + suffix):
+            return name[:-len(suffix) - 1], unit
+    return name, ""
 
 
-def condition_of(row: Row, wheres: list[str]) -> str:
+def plain_about(text: str) -> str:
+    """A row's description without the netlist words that section 4 states once."""
+    return EXTRACTED_WORDS.sub("", text).strip()
+
+
+def condition_of(row: Row, wheres: list[str], cornerless: set[str]) -> str:
+    if row.bench in cornerless:
+        return "n/a"
+    tokens = [where.replace(",", " ").split() for where in wheres]
+    corners = sorted({words[0] for words in tokens if words},
+                     key=lambda corner: CORNERS.index(corner) if corner in CORNERS else len(CORNERS))
+    settings: dict[str, list[str]] = {}
+    for words in tokens:
+        for word in words[1:]:
+            name, equals, value = word.partition("=")
+            if equals and value not in settings.setdefault(name, []):
+                settings[name].append(value)
     if row.samples:
-        return f"{row.samples} mismatch samples at tt"
-    corners = sorted({where.split()[0] for where in wheres}, key=lambda c: CORNERS.index(c)
-                     if c in CORNERS else len(CORNERS))
-    extra = sorted({" ".join(where.split()[1:]) for where in wheres} - {""})
-    text = ", ".join(corners)
-    if extra:
-        text += "; " + "; ".join(extra)
+        text = f"{row.samples} mismatch samples at {', '.join(corners)}"
+    elif set(corners) == set(CORNERS):
+        text = "all corners"
+    else:
+        text = ", ".join(corners)
+    for name, values in settings.items():
+        if name in SETTING_UNITS:
+            text += f", {', '.join(values)} {SETTING_UNITS[name]}"
+        else:
+            text += f", {name} " + ", ".join(values)
     return text
 
 
@@ -134,22 +370,75 @@ def spread(values) -> tuple[float, float, float]:
 
 # ---------------------------------------------------------------- tables
 
-def characteristics(run: Run, rows: list[Row], status: dict[str, str]) -> list[str]:
-    lines = [
-        "| Parameter | Condition | Min | Typ | Max | Unit | Limit | Bench | Netlist | Status |",
-        "|---|---|---|---|---|---|---|---|---|---|",
-    ]
-    for row in rows:
-        values = run.rows(row.name)
-        state = status.get(row.about, "not in the run's table")
-        if values:
-            low, typical, high = spread(values)
-            cells = [condition_of(row, [value.where for value in values]),
-                     number(low), number(typical), number(high)]
-        else:
-            cells = ["", "", "", ""]
-        lines.append("| " + " | ".join([row.about, *cells, row.unit, limit_text(row),
-                                         f"`{row.bench}`", netlist_of(run, row), state]) + " |")
+def grouped(rows: list[Row]) -> list[tuple[str, str, list[Row]]]:
+    """Rows by function, in the groups' order. A row that no group names goes to the last one."""
+    by_name = {row.name: row for row in rows}
+    placed = set()
+    groups = []
+    for title, sentence, names in GROUPS:
+        members = [by_name[name] for name in names if name in by_name and name not in placed]
+        placed.update(row.name for row in members)
+        if members:
+            groups.append((title, sentence, members))
+    rest = [row for row in rows if row.name not in placed]
+    if rest:
+        groups.append((*OTHER_GROUP, rest))
+    return groups
+
+
+def row_line(run: Run, row: Row, items: dict[str, dict], cornerless: set[str]) -> str:
+    values = run.rows(row.name)
+    verdict = verdict_of(run, row, items)
+    cells = ["", "", "", ""]
+    if values:
+        low, typical, high = spread(values)
+        unit = row.unit or values[0].unit
+        condition = condition_of(row, [value.where for value in values], cornerless)
+        cells = [condition, quantity(low, unit), quantity(typical, unit), quantity(high, unit)]
+    bench = f"`{row.bench}`" if row.bench else ""
+    return "| " + " | ".join([plain_about(row.about), *cells, limit_text(row), bench,
+                              status_text(row, verdict, bool(values))]) + " |"
+
+
+def group_table(run: Run, rows: list[Row], items: dict[str, dict], cornerless: set[str]) -> list[str]:
+    lines = ["| Parameter | Condition | Min | Typ | Max | Limit | Bench | Status |",
+             "|---|---|---|---|---|---|---|---|"]
+    return lines + [row_line(run, row, items, cornerless) for row in rows]
+
+
+def netlist_sentence(run: Run, cells: list[str]) -> str:
+    def words(names: list[str], joint: str) -> str:
+        named = [CELL_WORDS.get(name, f"`{name}`") for name in names]
+        return named[0] if len(named) == 1 else ", ".join(named[:-1]) + f" {joint} " + named[-1]
+
+    extracted = run.extracted_cells()
+    schematic = [cell for cell in cells if cell not in extracted]
+    if not extracted:
+        return "Every bench simulates the blocks of the channel from their schematics."
+    text = (f"Every bench that holds {words(extracted, 'or')} simulates "
+            f"{'it from its extracted layout' if len(extracted) == 1 else 'them from their extracted layouts'}")
+    if schematic:
+        text += f", and {words(schematic, 'and')} from their schematics"
+    return text + "."
+
+
+def characteristics(run: Run, rows: list[Row], cornerless: set[str],
+                    model_lines: list[str]) -> list[str]:
+    items = spec_items(run)
+    lines = []
+    number = 0
+    placed_model = False
+    for number, (title, sentence, members) in enumerate(grouped(all_rows(run, rows, items)), 1):
+        lines += [f"### 4.{number} {title}", "", sentence, "",
+                  *group_table(run, members, items, cornerless), ""]
+        if title == "Model" and model_lines:
+            lines += ["The model takes these parameters from block simulations at each corner of "
+                      "the same run (`model` bench).", "", *model_lines, ""]
+            placed_model = True
+    if model_lines and not placed_model:
+        lines += [f"### 4.{number + 1} Model parameters", "",
+                  "The Verilog-A model takes these parameters from block simulations at each "
+                  "corner of the same run (`model` bench).", "", *model_lines, ""]
     return lines
 
 
@@ -275,7 +564,9 @@ def model_table(run: Run) -> list[str]:
     lines = ["| Parameter | " + " | ".join(corners) + " |",
              "|---|" + "---|" * len(corners)]
     for name in names:
-        lines.append(f"| `{name}` | " + " | ".join(number(figures[c][name]) for c in corners) + " |")
+        shown, unit = name_unit(name)
+        lines.append(f"| `{shown}` | " + " | ".join(quantity(figures[c][name], unit)
+                                                    for c in corners) + " |")
     return lines
 
 
@@ -353,12 +644,26 @@ def layout_text(ota_run: Path) -> str:
     return "\n".join(["| Check | Status | Result |", "|---|---|---|", *parts])
 
 
+def electrical(run: Run, rows: list[Row], model_lines: list[str],
+               config: Path = CONFIG) -> list[str]:
+    return [
+        "## 4. Electrical characteristics",
+        "",
+        "The tables below give every row of the specification and of the project, grouped by "
+        "function. Min and Max are taken over the corners or mismatch samples in the Condition "
+        "column, and Typ is the value at tt (the median where tt was run under several "
+        "conditions or samples). " + netlist_sentence(run, library_cells(config)) + " The status "
+        "of a binding row is the run's own judgement. A row marked open is not met and is listed in section 8, "
+        "and a stretch row is printed but gates nothing.",
+        "",
+        *characteristics(run, rows, cornerless_benches(config), model_lines),
+    ]
+
+
 def write(run_folder: Path, ota_folder: Path, doc: Path, ecg_record: Path) -> Path:
     run = Run(run_folder)
     if run.report is None:
         raise RunError(f"{run_folder} is not a sign-off run (no report.json)")
-    rows = load_rows()
-    status = read_status(run.folder / "spec" / "table.md")
     logic = flow_figures(run)
     stamp = run.made
 
@@ -405,22 +710,7 @@ def write(run_folder: Path, ota_folder: Path, doc: Path, ecg_record: Path) -> Pa
         "",
         *conditions(),
         "",
-        "## 4. Electrical characteristics",
-        "",
-        "The following table gives every row of the specification and of the project. Min and "
-        "max are taken over the corners (or samples) in the Condition column, and Typ is the tt "
-        "value. The Netlist column says whether the OTA core was simulated from its layout "
-        "extraction. A row marked missed is open and is listed in section 8.",
-        "",
-        *characteristics(run, rows, status),
-        "",
-        "### 4.1 Model",
-        "",
-        "The Verilog-A model takes these parameters from block simulations at each corner of the "
-        "same run (`model` bench).",
-        "",
-        *model_table(run),
-        "",
+        *electrical(run, load_rows(), model_table(run)),
         "## 5. Restore and settle sequence",
         "",
         "After `rst_n` is released, and after each `restore_req`, `cowbird_control` runs the "
@@ -443,13 +733,13 @@ def write(run_folder: Path, ota_folder: Path, doc: Path, ecg_record: Path) -> Pa
         "1.024 kHz only. The logic itself has the following timing after placement and "
         "routing at the slow and fast corners with a 5% derate.",
         "",
-        "| Figure | Value | Unit |",
-        "|---|---|---|",
-        f"| Worst setup slack | {number(logic['setup_slack_ns'])} | ns |",
-        f"| Worst hold slack | {number(logic['hold_slack_ns'])} | ns |",
-        f"| Routing and DRC violations | {number(logic['violations'])} | |",
-        f"| Self-checking testbench failures | {number(logic['failures'])} | |",
-        f"| Outputs unknown after reset | {number(logic['unknown_outputs'])} | |",
+        "| Figure | Value |",
+        "|---|---|",
+        f"| Worst setup slack | {quantity(logic['setup_slack_ns'], 'ns')} |",
+        f"| Worst hold slack | {quantity(logic['hold_slack_ns'], 'ns')} |",
+        f"| Routing and DRC violations | {plain(logic['violations'])} |",
+        f"| Self-checking testbench failures | {plain(logic['failures'])} |",
+        f"| Outputs unknown after reset | {plain(logic['unknown_outputs'])} |",
         "",
         "## 6. Layout",
         "",
