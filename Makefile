@@ -7,7 +7,7 @@ CONFIG  := signoff/cowbird.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 TEMP    ?=
-JOBS    ?= 8
+JOBS    ?= $(shell nproc)
 VENV    := build/venv
 PYTHON  ?= python3
 
@@ -29,7 +29,7 @@ ifneq ($(wildcard $(VENV)/bin/python3),)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 endif
 
-.PHONY: tb trim test check signoff pending layout pex budget ecg datasheet flow
+.PHONY: tb trim test check signoff pending layout pex budget ecg datasheet flow records cost
 
 # ---------------------------------------------------------------- benches
 
@@ -142,3 +142,36 @@ ecg:
 	$(PYTHON) -m cowbird.ecg build/ecg/$(CORNER) $(CORNER) doc/ecg.png \
 	  | tee runs/ecg_$(CORNER).txt.part || { rm -f runs/ecg_$(CORNER).txt.part; exit 1; }
 	mv runs/ecg_$(CORNER).txt.part runs/ecg_$(CORNER).txt
+
+# Records too long for CI: the five-event recovery record at every corner,
+# and the power-up with the signal present over 30 mismatch samples at tt
+# beside the amplifier's own offset in each. A failed run leaves the
+# previous record in place.
+RECORD_CORNERS := tt,ss,ff,sf,fs
+
+records: $(GDS)
+	mkdir -p runs
+	{ signoff sim runs/records.toml record --corner $(RECORD_CORNERS) -j $(JOBS) \
+	    --out build/records/record && \
+	  signoff sim runs/records.toml powerup follower --corner tt --samples 30 -j $(JOBS) \
+	    --out build/records/mismatch && \
+	  $(PYTHON) -m cowbird.recovery compare build/records/mismatch/spec; } \
+	  | tee runs/records.txt.part || { rm -f runs/records.txt.part; exit 1; }
+	mv runs/records.txt.part runs/records.txt
+
+# CPU time of every bench at every corner, each run on its own, from a clean
+# build folder. Mismatch samples run at tt alone, as in sign-off.
+COST_DIR := build/cost
+
+cost: $(GDS) $(LOGIC)
+	rm -rf $(COST_DIR)
+	mkdir -p $(COST_DIR) runs
+	for bench in $(BENCHES); do \
+	  case $$bench in logic|flow) corners=tt ;; *) corners="$(BUDGET_CORNERS)" ;; esac; \
+	  for corner in $$corners; do echo $$bench $$corner; done; \
+	done | xargs -P $(JOBS) -n 2 sh -c 'samples=; [ $$1 = tt ] || samples="--samples 0"; \
+	  /usr/bin/time -f "%U %S" -o $(COST_DIR)/$$0_$$1.time \
+	  signoff sim $(CONFIG) $$0 --corner $$1 $$samples --out $(COST_DIR)/$$0_$$1 > $(COST_DIR)/$$0_$$1.log 2>&1; true'
+	/usr/bin/time -f "%U %S" -o $(COST_DIR)/ota.time signoff run $(OTA_CONFIG) -j 1 > $(COST_DIR)/ota.log 2>&1 || true
+	$(PYTHON) -m cowbird.cost $(COST_DIR) > runs/ci_cost.txt
+	cat runs/ci_cost.txt

@@ -5,6 +5,9 @@ cowbird channel power-up sequence with cowbird_control in the loop
 * ------------------------------------------------------------------------
 
 .option gmin=1e-15
+* The output settle element's rectified fA, integrated on Cf, sets the
+* baseline, so the charge must be kept to a tenth of the default tolerance.
+.option reltol=1e-4
 
 * ---------------------------------------------------------------- supplies
 * vdd, vdig and vref ramp together over 10 ms
@@ -14,17 +17,26 @@ vref   vrefs 0     pwl(0 0 10m 0.5)
 rref   vrefs vref  1k
 
 * ---------------------------------------------------------------- host
-* 1.024 kHz clock with 10 ns edges, first rising edge half a period in.
-* rst_n is released at 11 ms, once vdd, vref and the bias have settled.
-* load and restore_req are held low, so code_in is never taken.
-vclk   clkh        0            pulse(0 {vdig} 488.28125u 10n 10n 488.27125u 976.5625u)
+* The 1.024 kHz clock is digital, with rising edges at whole periods. An
+* analog clock would restart the step from a few ns at each of its 5000
+* edges and cost three times the record. The host starts the clock once
+* the supplies are up, at 10.5 ms, so the first edge, which puts the logic
+* in reset, comes at 10.742 ms. A clock edge during the ramp could meet a
+* rejected analog step, which d_cosim cannot take back.
+* rst_n is released at 11 ms. load and restore_req are held low, so
+* code_in is never taken.
+vcntl  clock_set   0            0.5
+aosc   clock_set   dosc         host_clock
+.model host_clock d_osc(cntl_array=[0 1] freq_array=[1024 1024] duty_cycle=0.5
++      init_phase=180 rise_delay=1n fall_delay=1n)
+aclk   [dosc den]  dclk         clock_gate
+.model clock_gate d_and(rise_delay=1n fall_delay=1n)
+ven    enable      0            pwl(0 0 10.5m 0 10.50001m {vdig})
 vrst   rsth        0            pwl(0 0 11m 0 11.00001m {vdig})
-rclk   clkh        clk          1k
 rrst   rsth        rst_n        1k
 rld    load        0            1k
 rreq   restore_req 0            1k
 rcin   code_in     0            1k
-cclk   clk         0            1p
 crst   rst_n       0            1p
 cld    load        0            1p
 creq   restore_req 0            1p
@@ -34,7 +46,7 @@ ccin   code_in     0            1p
 * One threshold at half of vdig. A band between two thresholds would pass
 * an unknown to the logic on every clock edge, and 0 to x to 1 is two
 * rising edges in Verilog.
-ain    [clk rst_n load restore_req code_in] [dclk drst dload dreq dcin] host_in
+ain    [enable rst_n load restore_req code_in] [den drst dload dreq dcin] host_in
 .model host_in adc_bridge(in_low={vdig/2} in_high={vdig/2} rise_delay=1n fall_delay=1n)
 
 * Ports in the order of the module, vectors most significant bit first
@@ -44,9 +56,7 @@ actl   [dclk drst dload dcin dcin dcin dcin dcin dreq]
 
 * Pins driven at vdig with 10 ns edges through 10 kOhm, as the recovery
 * bench drives them. d_cosim holds the outputs low until the first clock
-* edge puts the logic in reset, 0.49 ms into the ramp. The bridge's levels
-* are fixed, so from then on the high pins sit at the final vdig while the
-* supplies still ramp.
+* edge puts the logic in reset.
 aout   [dc4 dc3 dc2 dc1 dc0 drgp drgn dsgp dsgn]
 +      [pc4 pc3 pc2 pc1 pc0 prgp prgn psgp psgn] pin_out
 .model pin_out dac_bridge(out_low=0 out_high={vdig} out_undef={vdig/2} t_rise=10n t_fall=10n)
@@ -68,16 +78,10 @@ vcm    cm    off   dc 0 sin(0 50m 50)
 vsigp  sigp  cm    dc 0 sin(0 1.25m 20)
 vsign  sign  cmn   dc 0 sin(0 -1.25m 20)
 vcmn   cmn   0     dc 0 sin(0 50m 50)
-rep    sigp  inp   51k
-cep    sigp  inp   47n
-ren    sign  inn   51k
-cen    sign  inn   47n
+.include electrodes.inc
 
 * ---------------------------------------------------------------- channel
-.include ../spice/cowbird_channel.spice
-xch    vdd 0 inp inn vref out restore_gp restore_gn settle_gp settle_gn
-+      code0 code1 code2 code3 code4 cowbird_channel
-cload  out   0     10p
+.include channel_instance.inc
 
 .control
 set num_threads=1
@@ -87,13 +91,12 @@ set num_threads=1
 * recovery bench.
 set xtrtol=7
 
-* Restore ends 6 cycles after the release, near 16 ms, so output settle
-* ends near 2.516 s. One signal period follows it. Each clock edge starts
-* the step again from under a nanosecond, so the record takes about 3.5
-* times the steps of the same sequence driven from PWL sources.
-save out vref xch.gp xch.gn restore_gp restore_gn settle_gp settle_gn rst_n clk
-tran 50u 2.57 0 50u uic
-write cosim.raw v(out) v(vref) v(xch.gp) v(xch.gn) v(restore_gp) v(restore_gn) v(settle_gp) v(settle_gn) v(rst_n) v(clk)
+* Restore ends 6 cycles after the release, at 16.6 ms, so output settle
+* ends near 2.517 s. One signal period follows it. The step is capped at
+* 200 us, 100 points a mains period.
+save out vref xch.gp xch.gn restore_gp restore_gn settle_gp settle_gn rst_n
+tran 200u 2.57 0 200u uic
+write cosim.raw v(out) v(vref) v(xch.gp) v(xch.gn) v(restore_gp) v(restore_gn) v(settle_gp) v(settle_gn) v(rst_n)
 .endc
 
 .end

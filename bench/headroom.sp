@@ -24,24 +24,18 @@ rc1    code1 0     10k
 rc2    code2 0     10k
 rc3    code3 0     10k
 rc4    code4 vdig  10k
-rrgp   restore_gp 0 10k
-rrgn   restore_gn 0 10k
-rsgp   settle_gp  0 10k
-rsgn   settle_gn  0 10k
+.include normal_state.inc
 
 * ---------------------------------------------------------------- electrodes, at rest
 vsigp  sigp  0     0.3
 vsign  sign  0     0
-rep    sigp  inp   51k
-cep    sigp  inp   47n
-ren    sign  inn   51k
-cen    sign  inn   47n
+.include electrodes.inc
 
 * ---------------------------------------------------------------- channel, by block
 xbias  vdd 0 code0 code1 code2 code3 code4 ibiasb  cowbird_bias
 vib    ibias ibiasb 0
-xota   vota 0 gp gn o1 out ibias pbias             cowbird_ota
-xout   vout 0 o1 out pbias restore_gn              cowbird_output
+xota   vota 0 gp gn o1 dn out ibias pbias          cowbird_ota
+xout   vout 0 o1 out pbias restore_gn dn           cowbird_output
 xfb    inp inn gp gn out vref restore_gp restore_gn settle_gp settle_gn vfb pbias 0
 +      cowbird_feedback
 cload  out   0     10p

@@ -6,18 +6,8 @@ cowbird channel loop gain and phase margin
 
 .option gmin=1e-15
 
-* ---------------------------------------------------------------- supplies
-vdd    vdd   0     {vdd}
-vdig   vdig  0     {vdig}
-vref   vrefs 0     0.5
-rref   vrefs vref  1k
-
-* ---------------------------------------------------------------- code 16, normal state
-rc0    code0 0     10k
-rc1    code1 0     10k
-rc2    code2 0     10k
-rc3    code3 0     10k
-rc4    code4 vdig  10k
+* ---------------------------------------------------------------- supplies, normal state
+.include channel_supplies.inc
 rrgp   restore_gp 0 10k
 rrgn   restore_gn 0 10k
 rsgp   settle_gp  0 10k
@@ -27,18 +17,15 @@ rsgn   sgnd  settle_gn 10k
 * ---------------------------------------------------------------- electrodes
 vsigp  sigp  0     0.3
 vsign  sign  0     0
-rep    sigp  inp   51k
-cep    sigp  inp   47n
-ren    sign  inn   51k
-cen    sign  inn   47n
+.include electrodes.inc
 
 * ---------------------------------------------------------------- channel, opened at out
 * The probe sits between the output stage and the feedback network, so the
 * Cc loop inside the amplifier stays closed.
 xbias  vdd 0 code0 code1 code2 code3 code4 ibiasb  cowbird_bias
 vib    ibias ibiasb 0
-xota   vdd 0 gp gn o1 out ibias pbias              cowbird_ota
-xout   vdd 0 o1 out pbias restore_gn               cowbird_output
+xota   vdd 0 gp gn o1 dn out ibias pbias           cowbird_ota
+xout   vdd 0 o1 out pbias restore_gn dn            cowbird_output
 xfb    inp inn gp gn fbo vref restore_gp restore_gn settle_gp settle_gn vdd pbias 0
 +      cowbird_feedback
 cload  out   0     10p

@@ -81,12 +81,28 @@ iign   0      xch.gn dc 0 ac 0
 .control
 set num_threads=1
 op
-let ibias_op = 1e6*@m.xch.xbias.xn3u.msky130_fd_pr__nfet_01v8_lvt[id]
-echo "op check: ibias uA $&ibias_op gn-gp $&v(xch.gn) $&v(xch.gp) out vref $&v(out) $&v(vref) pbias $&v(xch.pbias)"
-
-* gates on vref
 let gp_mv = 1e3*(v(xch.gp) - v(vref))
 let gn_mv = 1e3*(v(xch.gn) - v(vref))
+
+* At 0 C away from the corners' supplies (ff at 1.1 V, tt and fs at 1.3 V)
+* the replica's fA nodes defeat gmin and source stepping, and the op falls
+* back to a transient one with the gates 0.1 to 0.4 V under vref. The op is
+* then taken again with a shunt of a few aS on every node, under 2 aA at
+* 0.5 V, which lets gmin stepping finish. No one value serves every point.
+set shunt = 0
+foreach trial 1e-18 3e-18 1e-17
+  if abs(gp_mv) > 2 or abs(gn_mv) > 2
+    option gshunt=$trial
+    set shunt = $trial
+    op
+    let gp_mv = 1e3*(v(xch.gp) - v(vref))
+    let gn_mv = 1e3*(v(xch.gn) - v(vref))
+  end
+end
+let ibias_op = 1e6*@m.xch.xbias.xn3u.msky130_fd_pr__nfet_01v8_lvt[id]
+echo "op check: ibias uA $&ibias_op gn-gp $&v(xch.gn) $&v(xch.gp) out vref $&v(out) $&v(vref) pbias $&v(xch.pbias) node shunt $shunt S"
+
+* gates on vref
 echo "gate check: gp $&gp_mv mV gn $&gn_mv mV from vref"
 if abs(gp_mv) > 2 or abs(gn_mv) > 2
   echo "gate check failed: a gate is more than 2 mV from vref, so no figure is printed"
@@ -102,8 +118,10 @@ if abs(replica_mv) > 2
 end
 
 * amplifier noise
+* The spectrum is the plot before the integrated one, whatever the ops
+* before it were named.
 noise v(out,vref) vsig dec 20 0.1 1k
-setplot noise1
+setplot previous
 write noise.raw inoise_spectrum onoise_spectrum
 
 * signal gain and gp admittance

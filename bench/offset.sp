@@ -34,21 +34,18 @@ rsgn   dsgn  settle_gn  10k
 * ---------------------------------------------------------------- electrodes, at rest
 vsigp  sigp  0     0.3
 vsign  sign  0     0
-rep    sigp  inp   51k
-cep    sigp  inp   47n
-ren    sign  inn   51k
-cen    sign  inn   47n
+.include electrodes.inc
 
 * ---------------------------------------------------------------- channel
-.include ../spice/cowbird_channel.spice
-xch    vdd 0 inp inn vref out restore_gp restore_gn settle_gp settle_gn
-+      code0 code1 code2 code3 code4 cowbird_channel
-cload  out   0     10p
+.include channel_instance.inc
 
 .control
 set num_threads=1
+
+* With no signal the step is capped at 1 ms. The release edges are
+* breakpoints of the control sources, so they are resolved at any cap.
 save out vref
-tran 100u 2.612 0 100u uic
+tran 1m 2.612 0 1m uic
 meas tran out_mean avg v(out) from=2.512 to=2.612
 meas tran vref_mean avg v(vref) from=2.512 to=2.612
 let offset = 1e3*(out_mean - vref_mean)

@@ -29,8 +29,8 @@ xbias  vdd 0 code0 code1 code2 code3 code4 ibiasb  cowbird_bias
 vib    ibias ibiasb 0
 
 * ---------------------------------------------------------------- OTA and its load
-xota   vdd 0 inp inn o1 out ibias pbias              cowbird_ota
-xout   vdd 0 o1 out pbias off                        cowbird_output
+xota   vdd 0 inp inn o1 dn out ibias pbias           cowbird_ota
+xout   vdd 0 o1 out pbias off dn                     cowbird_output
 cload  out   0     10p
 
 * ---------------------------------------------------------------- input and servo

@@ -44,7 +44,7 @@ set num_threads=1
 set opbad = 0
 
 * ---------------------------------------------------------------- sweep
-* DC sweeps from vref down to 0.25 V and up to 0.75 V in 1 mV steps, out
+* DC sweeps from vref down to 0.25 V and up to 0.75 V in 5 mV steps, out
 * following gp, so each point starts from its neighbour's solution.
 op
 if abs(v(restore_gp)) > 1e-9
@@ -54,36 +54,36 @@ echo op check: gp $&v(gp) V out $&v(out) V gn $&v(gn) V vref $&v(vref) V pbias $
 let igp = i(vgp)
 set igp0 = "$&igp"
 
-dc vgp 0.5 0.25 -1m
+dc vgp 0.5 0.25 -5m
 let igp = i(vgp)
 let ign = i(vgn)
 let sweep = v(gp)
-if abs(sweep[250] - 0.25) > 1e-6
+if abs(sweep[50] - 0.25) > 1e-6
   set opbad = 1
 end
-let point = igp[10]
+let point = igp[2]
 set igpm10 = "$&point"
-let point = ign[10]
+let point = ign[2]
 set ignm10 = "$&point"
-let point = igp[250]
+let point = igp[50]
 set igpm250 = "$&point"
-let point = ign[250]
+let point = ign[50]
 set ignm250 = "$&point"
 
-dc vgp 0.5 0.75 1m
+dc vgp 0.5 0.75 5m
 let igp = i(vgp)
 let ign = i(vgn)
 let sweep = v(gp)
-if abs(sweep[250] - 0.75) > 1e-6
+if abs(sweep[50] - 0.75) > 1e-6
   set opbad = 1
 end
-let point = igp[10]
+let point = igp[2]
 set igpp10 = "$&point"
-let point = ign[10]
+let point = ign[2]
 set ignp10 = "$&point"
-let point = igp[250]
+let point = igp[50]
 set igpp250 = "$&point"
-let point = ign[250]
+let point = ign[50]
 set ignp250 = "$&point"
 echo element currents in A at -10 mV +10 mV -0.25 V +0.25 V
 echo gp: $igpm10 $igpp10 $igpm250 $igpp250

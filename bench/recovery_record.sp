@@ -5,6 +5,9 @@ cowbird channel restore and settle sequence
 * ------------------------------------------------------------------------
 
 .option gmin=1e-15
+* The output settle element's rectified fA, integrated on Cf, sets the
+* baseline, so the charge must be kept to a tenth of the default tolerance.
+.option reltol=1e-4
 
 * ---------------------------------------------------------------- supplies
 * vdd, vdig and vref ramp together over 10 ms
@@ -61,16 +64,10 @@ vcm    cm    off   dc 0 sin(0 50m 50)
 vsigp  sigp  cm    dc 0 sin(0 1.25m 20)
 vsign  sign  cmn   dc 0 sin(0 -1.25m 20)
 vcmn   cmn   0     dc 0 sin(0 50m 50)
-rep    sigp  inp   51k
-cep    sigp  inp   47n
-ren    sign  inn   51k
-cen    sign  inn   47n
+.include electrodes.inc
 
 * ---------------------------------------------------------------- channel
-.include ../spice/cowbird_channel.spice
-xch    vdd 0 inp inn vref out restore_gp restore_gn settle_gp settle_gn
-+      code0 code1 code2 code3 code4 cowbird_channel
-cload  out   0     10p
+.include channel_instance.inc
 
 .control
 set num_threads=1
@@ -81,7 +78,7 @@ set num_threads=1
 * multi-second record to tens of MB.
 save out vref xch.gp xch.gn restore_gp restore_gn settle_gp settle_gn
 tran 50u 13.25 0 50u uic
-write recovery.raw v(out) v(vref) v(xch.gp) v(xch.gn) v(restore_gp) v(restore_gn) v(settle_gp) v(settle_gn)
+write record.raw v(out) v(vref) v(xch.gp) v(xch.gn) v(restore_gp) v(restore_gn) v(settle_gp) v(settle_gn)
 .endc
 
 .end

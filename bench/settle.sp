@@ -6,18 +6,8 @@ cowbird channel settle time constants
 
 .option gmin=1e-15
 
-* ---------------------------------------------------------------- supplies
-vdd    vdd   0     {vdd}
-vdig   vdig  0     {vdig}
-vref   vrefs 0     0.5
-rref   vrefs vref  1k
-
-* ---------------------------------------------------------------- code 16, input settle
-rc0    code0 0     10k
-rc1    code1 0     10k
-rc2    code2 0     10k
-rc3    code3 0     10k
-rc4    code4 vdig  10k
+* ---------------------------------------------------------------- supplies, input settle
+.include channel_supplies.inc
 vrgp   drgp  0     0
 vrgn   drgn  0     {vdig}
 vsgp   dsgp  0     {vdig}
@@ -30,16 +20,10 @@ rsgn   dsgn  settle_gn  10k
 * ---------------------------------------------------------------- electrodes
 vsigp  sigp  0     dc 0.3 ac 0.5
 vsign  sign  0     dc 0   ac 0.5 180
-rep    sigp  inp   51k
-cep    sigp  inp   47n
-ren    sign  inn   51k
-cen    sign  inn   47n
+.include electrodes.inc
 
 * ---------------------------------------------------------------- channel
-.include ../spice/cowbird_channel.spice
-xch    vdd 0 inp inn vref out restore_gp restore_gn settle_gp settle_gn
-+      code0 code1 code2 code3 code4 cowbird_channel
-cload  out   0     10p
+.include channel_instance.inc
 
 .control
 set num_threads=1

@@ -6,40 +6,22 @@ cowbird amplifier DC window
 
 .option gmin=1e-15
 
-* ---------------------------------------------------------------- supplies
-vdd    vdd   0     {vdd}
-vdig   vdig  0     {vdig}
-vref   vrefs 0     0.45
-rref   vrefs vref  1k
-
-* ---------------------------------------------------------------- code 16, normal state
-rc0    code0 0     10k
-rc1    code1 0     10k
-rc2    code2 0     10k
-rc3    code3 0     10k
-rc4    code4 vdig  10k
-rrgp   restore_gp 0 10k
-rrgn   restore_gn 0 10k
-rsgp   settle_gp  0 10k
-rsgn   settle_gn  0 10k
+* ---------------------------------------------------------------- supplies, normal state
+.include channel_supplies.inc
+.include normal_state.inc
 
 * ---------------------------------------------------------------- electrodes, at rest
 vsigp  sigp  0     0.3
 vsign  sign  0     0
-rep    sigp  inp   51k
-cep    sigp  inp   47n
-ren    sign  inn   51k
-cen    sign  inn   47n
+.include electrodes.inc
 
 * ---------------------------------------------------------------- channel
-.include ../spice/cowbird_channel.spice
+.include channel_instance.inc
+
 * The common mode is moved with vref, which the feedback network carries to
 * both gates. Four thermal voltages count as the edge of saturation. Diodes
 * and the lower halves of the split-length devices, which work in triode by
 * design, are left out.
-xch    vdd 0 inp inn vref out restore_gp restore_gn settle_gp settle_gn
-+      code0 code1 code2 code3 code4 cowbird_channel
-cload  out   0     10p
 but    ut    0     v = 8.617e-5*(temper + 273.15)
 
 .control
@@ -50,15 +32,29 @@ let load = vector(2)
 let source = vector(2)
 let driver = vector(2)
 let k = 0
+set shunt = 0
 foreach cm 0.45 0.55
   alter vref dc = $cm
   op
-  let ibias_op = 1e6*@m.xch.xbias.xn3u.msky130_fd_pr__nfet_01v8_lvt[id]
-  echo "op check: cm $cm ibias uA $&ibias_op gn-gp $&v(xch.gn) $&v(xch.gp) out vref $&v(out) $&v(vref) pbias $&v(xch.pbias)"
-
-  * gates on vref
   let gp_mv = 1e3*(v(xch.gp) - v(vref))
   let gn_mv = 1e3*(v(xch.gn) - v(vref))
+
+  * Some mismatch samples at 0 C and 1.3 V defeat gmin and source stepping
+  * and fall back to a transient op with the gates off vref. The op is then
+  * taken again with a shunt of a few aS on every node, as in the noise bench.
+  foreach trial 1e-18 3e-18 1e-17
+    if abs(gp_mv) > 2 or abs(gn_mv) > 2
+      option gshunt=$trial
+      set shunt = $trial
+      op
+      let gp_mv = 1e3*(v(xch.gp) - v(vref))
+      let gn_mv = 1e3*(v(xch.gn) - v(vref))
+    end
+  end
+  let ibias_op = 1e6*@m.xch.xbias.xn3u.msky130_fd_pr__nfet_01v8_lvt[id]
+  echo "op check: cm $cm ibias uA $&ibias_op gn-gp $&v(xch.gn) $&v(xch.gp) out vref $&v(out) $&v(vref) pbias $&v(xch.pbias) node shunt $shunt S"
+
+  * gates on vref
   echo "gate check: gp $&gp_mv mV gn $&gn_mv mV from vref"
   if abs(gp_mv) > 2 or abs(gn_mv) > 2
     echo "gate check failed: a gate is more than 2 mV from vref, so no figure is printed"
@@ -68,7 +64,7 @@ foreach cm 0.45 0.55
   let edge = 4*v(ut)
   let tail[k] = v(vdd) - v(xch.xota.tail) - edge
   let pair[k] = vecmin(v(xch.xota.tail) - v(xch.o1)) - edge
-  let pairn = v(xch.xota.tail) - v(xch.xota.dn) - edge
+  let pairn = v(xch.xota.tail) - v(xch.dn) - edge
   if pairn < pair[k]
     let pair[k] = pairn
   end

@@ -16,8 +16,10 @@ from cowbird import rawfile, recovery
 from cowbird.recovery import RecoveryError
 
 RAW_NAME      = "cosim.raw"
-VECTORS       = recovery.VECTORS + ("v(rst_n)", "v(clk)")
+VECTORS       = recovery.VECTORS + ("v(rst_n)",)
 CLOCK_HZ      = recovery.CLOCK_HZ
+# the deck's digital clock rises at every whole period from the first
+FIRST_RISE_S  = 1.0 / CLOCK_HZ
 SYNC_STAGES   = 2
 RESTORE_COUNT = 4
 INPUT_COUNT   = 1536
@@ -47,7 +49,13 @@ class Sequence:
 # Sequence
 # ------------------------------------------------------------------------
 
-def read_sequence(time, rst_n, clock, restore_gp, restore_gn, settle_gp, settle_gn) -> Sequence:
+def clock_edges(stop: float) -> np.ndarray:
+    """Rising edges of the deck's clock up to stop."""
+    count = int(stop * CLOCK_HZ) + 1
+    return FIRST_RISE_S + np.arange(count) / CLOCK_HZ
+
+
+def read_sequence(time, rst_n, restore_gp, restore_gn, settle_gp, settle_gn) -> Sequence:
     """The one power-up event, with its state lengths in clock cycles."""
     events = recovery.sequence(time, restore_gp, restore_gn, settle_gp, settle_gn)
     if len(events) != 1:
@@ -63,7 +71,7 @@ def read_sequence(time, rst_n, clock, restore_gp, restore_gn, settle_gp, settle_
                             f"released at {release:.6f} s")
 
     # The edge that ends restore comes a few tens of ns before the pin moves.
-    rising = recovery.edges(time, clock, rising=True)
+    rising = clock_edges(event.input_settle)
     counted = int(np.count_nonzero((rising > release) & (rising <= event.input_settle)))
 
     return Sequence(release, event, counted,
@@ -97,7 +105,7 @@ def main() -> int:
     try:
         plot = rawfile.find_plot(rawfile.read(Path(folder) / RAW_NAME), *VECTORS)
         time = plot.real("time")
-        seen = read_sequence(time, plot.real("v(rst_n)"), plot.real("v(clk)"),
+        seen = read_sequence(time, plot.real("v(rst_n)"),
                              plot.real("v(restore_gp)"), plot.real("v(restore_gn)"),
                              plot.real("v(settle_gp)"), plot.real("v(settle_gn)"))
         check_sequence(seen)

@@ -19,10 +19,11 @@ CLOCK_HZ        = 1024.0
 MAINS_PERIOD_S  = 0.02
 SIGNAL_PERIOD_S = 0.05
 RESTORE_PROBE_S = 1e-3
+RELEASE_STEP_S  = 0.05
 SUPPLY_RAMP_S   = 10e-3
 FIT_FLOOR_MV    = 2.0
 EXPECTED_PP_V   = 0.5
-RAW_NAME        = "recovery.raw"
+RAW_NAMES       = {"release": "recovery.raw", "record": "record.raw"}
 VECTORS         = ("time", "v(out)", "v(vref)", "v(xch.gp)", "v(xch.gn)",
                    "v(restore_gp)", "v(restore_gn)", "v(settle_gp)", "v(settle_gn)")
 
@@ -44,6 +45,7 @@ class EventFigures:
     restore_error_mv: float
     gp_error_mv: float
     baseline_error_mv: float
+    release_step_mv: float
     swing_pct: float
     tau_gp_s: float | None
     tau_out_s: float | None
@@ -146,7 +148,7 @@ def time_constant(centres, errors, floor: float) -> float | None:
 
 def event_figures(time, out, vref, gp, gn, event: Event, first: bool) -> EventFigures:
     """Errors of one restore and settle event."""
-    probe = (SUPPLY_RAMP_S if first else event.restore) + RESTORE_PROBE_S
+    probe = (max(SUPPLY_RAMP_S, event.restore) if first else event.restore) + RESTORE_PROBE_S
     if probe >= event.input_settle:
         raise RecoveryError(f"restore of {1e3 * (event.input_settle - event.restore):.2f} ms "
                             "ends before its probe time")
@@ -157,6 +159,11 @@ def event_figures(time, out, vref, gp, gn, event: Event, first: bool) -> EventFi
     gp_error = 1e3 * (window_mean(time, gp, event.output_settle - MAINS_PERIOD_S, event.output_settle)
                       - window_mean(time, vref, event.output_settle - MAINS_PERIOD_S,
                                     event.output_settle))
+
+    release_step = 1e3 * (window_mean(time, out, event.output_settle,
+                                      event.output_settle + RELEASE_STEP_S)
+                          - window_mean(time, vref, event.output_settle,
+                                        event.output_settle + RELEASE_STEP_S))
 
     after = event.normal
     baseline = 1e3 * (window_mean(time, out, after, after + SIGNAL_PERIOD_S)
@@ -173,7 +180,8 @@ def event_figures(time, out, vref, gp, gn, event: Event, first: bool) -> EventFi
                                   SIGNAL_PERIOD_S)
     tau_out = time_constant(centres, 1e3 * means, 5 * FIT_FLOOR_MV)
 
-    return EventFigures(restore_error, abs(gp_error), abs(baseline), swing, tau_gp, tau_out)
+    return EventFigures(restore_error, abs(gp_error), abs(baseline), release_step, swing,
+                        tau_gp, tau_out)
 
 
 def _seconds(value: float | None) -> str:
@@ -184,20 +192,93 @@ def _seconds(value: float | None) -> str:
 # Sign-off post script
 # ------------------------------------------------------------------------
 
-def main() -> int:
+# ------------------------------------------------------------------------
+# Offset term against the power-up, per mismatch sample
+# ------------------------------------------------------------------------
+
+OFFSET_GAIN = 118.0
+
+
+def powerup_offsets(raw: Path) -> tuple[float, float]:
+    """Release step and baseline of a power-up record, signed, in mV."""
+    plot = rawfile.find_plot(rawfile.read(raw), *VECTORS)
+    time = plot.real("time")
+    out, vref = plot.real("v(out)"), plot.real("v(vref)")
+    events = sequence(time, plot.real("v(restore_gp)"), plot.real("v(restore_gn)"),
+                      plot.real("v(settle_gp)"), plot.real("v(settle_gn)"))
+    event = events[0]
+    mean = lambda start, stop: 1e3 * (window_mean(time, out, start, stop)
+                                      - window_mean(time, vref, start, stop))
+    return (mean(event.output_settle, event.output_settle + RELEASE_STEP_S),
+            mean(event.normal, event.normal + SIGNAL_PERIOD_S))
+
+
+def compare(folder: Path) -> int:
+    """Each sample's power-up step and baseline beside 118 times its offset."""
+    samples = sorted((folder / "follower").glob("*_sample_*"),
+                     key=lambda p: int(p.name.rsplit("_", 1)[1]))
+    if not samples:
+        print(f"recovery: no follower samples in {folder}", file=sys.stderr)
+        return 1
+    rows = []
+    for sample in samples:
+        log = (sample / "run.log").read_text()
+        found = [line.split("=")[1] for line in log.splitlines()
+                 if line.startswith("ota_offset_mv =")]
+        if len(found) != 1:
+            print(f"recovery: no ota_offset_mv in {sample / 'run.log'}", file=sys.stderr)
+            return 1
+        offset = float(found[0])
+        step, baseline = powerup_offsets(folder / "powerup" / sample.name / "record.raw")
+        rows.append((int(sample.name.rsplit("_", 1)[1]), offset, OFFSET_GAIN * offset,
+                     step, baseline))
+
+    print("sample  offset_mv  118x_mv  step_mv  baseline_mv")
+    for row in rows:
+        print("%6d %10.3f %8.2f %8.2f %12.2f" % row)
+    table = np.array(rows)
+    for column, name in ((3, "release step"), (4, "baseline")):
+        r = np.corrcoef(table[:, 2], table[:, column])[0, 1]
+        slope = np.polyfit(table[:, 2], table[:, column], 1)[0]
+        print(f"{name} against 118 times the offset: correlation {r:.2f}, slope {slope:.2f}")
+    worst = table[np.argmax(np.abs(table[:, 4]))]
+    print(f"largest baseline {worst[4]:+.2f} mV in sample {int(worst[0])}, "
+          f"sigma {np.std(table[:, 4]):.2f} mV over {len(rows)} samples")
+    return 0
+
+
+def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    if argv and argv[0] == "compare":
+        if len(argv) != 2:
+            print("usage: python3 -m cowbird.recovery compare SPEC_FOLDER", file=sys.stderr)
+            return 2
+        try:
+            return compare(Path(argv[1]))
+        except (rawfile.RawFileError, RecoveryError) as error:
+            print(f"recovery: {error}", file=sys.stderr)
+            return 1
+    mode = argv[0] if argv else "release"
+    if mode not in RAW_NAMES:
+        print(f"recovery: unknown record kind {mode!r}, expected one of {sorted(RAW_NAMES)}",
+              file=sys.stderr)
+        return 2
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("recovery: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
 
     try:
-        plot = rawfile.find_plot(rawfile.read(Path(folder) / RAW_NAME), *VECTORS)
+        plot = rawfile.find_plot(rawfile.read(Path(folder) / RAW_NAMES[mode]), *VECTORS)
         time = plot.real("time")
         out, vref = plot.real("v(out)"), plot.real("v(vref)")
         gp, gn = plot.real("v(xch.gp)"), plot.real("v(xch.gn)")
         events = sequence(time, plot.real("v(restore_gp)"), plot.real("v(restore_gn)"),
                           plot.real("v(settle_gp)"), plot.real("v(settle_gn)"))
-        figures = [event_figures(time, out, vref, gp, gn, event, first=(k == 0))
+        if mode == "release" and len(events) != 1:
+            raise RecoveryError(f"{len(events)} restore events in a release record, one expected")
+        power_up = mode == "record"
+        figures = [event_figures(time, out, vref, gp, gn, event, first=(power_up and k == 0))
                    for k, event in enumerate(events)]
     except (rawfile.RawFileError, RecoveryError) as error:
         print(f"recovery: {error}".replace(" = ", "="), file=sys.stderr)
@@ -205,16 +286,20 @@ def main() -> int:
 
     for k, (event, f) in enumerate(zip(events, figures)):
         print(f"event {k + 1} at {event.restore:.3f} s: restore {f.restore_error_mv:.3f} mV, "
-              f"gp {f.gp_error_mv:.2f} mV, baseline {f.baseline_error_mv:.2f} mV, "
+              f"gp {f.gp_error_mv:.2f} mV, step {f.release_step_mv:+.2f} mV, "
+              f"baseline {f.baseline_error_mv:.2f} mV, "
               f"swing {f.swing_pct:.1f} %, 1/e time of gp {_seconds(f.tau_gp_s)}, "
               f"of the baseline {_seconds(f.tau_out_s)}")
 
     input_used = round(CLOCK_HZ * (events[0].output_settle - events[0].input_settle))
     output_used = round(CLOCK_HZ * (events[0].normal - events[0].output_settle))
-    print(f"restore_error_mv = {max(f.restore_error_mv for f in figures):.4f}")
+    releases = figures[1:] if power_up else figures
+    if power_up:
+        print(f"restore_error_mv = {max(f.restore_error_mv for f in figures):.4f}")
+        print(f"powerup_error_mv = {figures[0].baseline_error_mv:.4f}")
     print(f"gp_error_mv = {max(f.gp_error_mv for f in figures):.4f}")
-    print(f"powerup_error_mv = {figures[0].baseline_error_mv:.4f}")
-    print(f"baseline_error_mv = {max(f.baseline_error_mv for f in figures[1:] or figures):.4f}")
+    print(f"baseline_error_mv = {max(f.baseline_error_mv for f in releases or figures):.4f}")
+    print(f"release_step_mv = {max(abs(f.release_step_mv) for f in figures):.4f}")
     print(f"swing_min_pct = {min(f.swing_pct for f in figures):.3f}")
     print(f"count_input_used = {input_used}")
     print(f"count_output_used = {output_used}")

@@ -25,7 +25,7 @@ STOP    = 2.57
 
 def clock_edge(cycles):
     """Time of the rising clock edge that many cycles after the release."""
-    first = (np.floor(RELEASE / PERIOD - 0.5) + 1.5) * PERIOD
+    first = (np.floor(RELEASE / PERIOD) + 1) * PERIOD
     return first + (cycles - 1) * PERIOD
 
 
@@ -44,13 +44,8 @@ def timebase(edges):
 def record(restore_end=RESTORE_END, input_end=INPUT_END, output_end=OUTPUT_END,
            release=RELEASE):
     """Pins and waveforms of one power-up sequence with known state ends."""
-    rising = (np.arange(int(STOP / PERIOD)) + 0.5) * PERIOD
-    falling = rising + 0.5 * PERIOD
-    time = timebase(np.concatenate([rising, falling, [release, restore_end, input_end,
-                                                      output_end]]))
-    phase = np.mod(time / PERIOD - 0.5, 1.0)
-    clock = np.where(phase < 0.5, HIGH, 0.0)
-    clock[time < 0.5 * PERIOD] = 0.0
+    rising = (np.arange(int(STOP / PERIOD)) + 1) * PERIOD
+    time = timebase(np.array([rising[0], release, restore_end, input_end, output_end]))
 
     def high(start, stop):
         return np.where((time > start) & (time <= stop), HIGH, 0.0)
@@ -69,12 +64,11 @@ def record(restore_end=RESTORE_END, input_end=INPUT_END, output_end=OUTPUT_END,
         "v(settle_gp)": high(restore_end, input_end),
         "v(settle_gn)": high(input_end, output_end),
         "v(rst_n)": np.where(time > release, HIGH, 0.0),
-        "v(clk)": clock,
     }
 
 
 def sequence_of(wave):
-    return cosim.read_sequence(wave["time"], wave["v(rst_n)"], wave["v(clk)"],
+    return cosim.read_sequence(wave["time"], wave["v(rst_n)"],
                                wave["v(restore_gp)"], wave["v(restore_gn)"],
                                wave["v(settle_gp)"], wave["v(settle_gn)"])
 

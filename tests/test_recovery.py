@@ -94,6 +94,14 @@ def test_errors_and_swing():
         assert f.swing_pct == pytest.approx(100.0, abs=0.5)
 
 
+def test_release_step():
+    # the decay's mean over the first 50 ms of output settle, on the baseline
+    _, figures = figures_of(record())
+    decay_mv = 200.0 * 0.04 / 0.05 * (1.0 - np.exp(-0.05 / 0.04))
+    for f, baseline in zip(figures, (0.004, -0.030)):
+        assert f.release_step_mv == pytest.approx(decay_mv + 1e3 * baseline, abs=0.3)
+
+
 def test_clipped_swing_read_low():
     _, figures = figures_of(record(swing=0.25))
     assert figures[0].swing_pct == pytest.approx(50.0, abs=0.5)
@@ -146,13 +154,13 @@ def test_window_past_the_record():
 # Post script
 # ------------------------------------------------------------------------
 
-def run_post(folder):
+def run_post(folder, kind="record"):
     env = dict(os.environ, SIGNOFF_DIR=str(folder), PYTHONPATH=str(ROOT))
-    return subprocess.run([sys.executable, "-m", "cowbird.recovery"], env=env,
+    return subprocess.run([sys.executable, "-m", "cowbird.recovery", kind], env=env,
                           capture_output=True, text=True)
 
 
-def write_record(path, wave, drop=None):
+def write_record(path, wave, drop=None, kind="record"):
     names = [name for name in recovery.VECTORS if name != drop]
     keys = {"time": "time", "v(out)": "out", "v(vref)": "vref", "v(xch.gp)": "gp",
             "v(xch.gn)": "gn", "v(restore_gp)": "restore_gp", "v(restore_gn)": "restore_gn",
@@ -161,7 +169,7 @@ def write_record(path, wave, drop=None):
                         variables=names,
                         types=["time"] + ["voltage"] * (len(names) - 1),
                         data={name: wave[keys[name]] for name in names})
-    rawfile.write(path / recovery.RAW_NAME, [plot])
+    rawfile.write(path / recovery.RAW_NAMES[kind], [plot])
 
 
 def test_post_prints_figures(tmp_path):
@@ -170,6 +178,23 @@ def test_post_prints_figures(tmp_path):
     assert result.returncode == 0, result.stderr
     assert "baseline_error_mv = 29.9" in result.stdout
     assert "count_input_used = 512" in result.stdout
+
+
+def test_post_prints_one_release(tmp_path):
+    wave = record(events=EVENTS[1:], baselines=(-0.030,))
+    write_record(tmp_path, wave, kind="release")
+    result = run_post(tmp_path, "release")
+    assert result.returncode == 0, result.stderr
+    assert "baseline_error_mv = 29.9" in result.stdout
+    assert "release_step_mv = 84." in result.stdout
+    assert "powerup_error_mv" not in result.stdout
+
+
+def test_post_refuses_two_releases(tmp_path):
+    write_record(tmp_path, record(), kind="release")
+    result = run_post(tmp_path, "release")
+    assert result.returncode != 0
+    assert " = " not in result.stdout
 
 
 def test_post_fails_without_a_vector(tmp_path):
@@ -181,4 +206,31 @@ def test_post_fails_without_a_vector(tmp_path):
 
 def test_post_fails_without_a_record(tmp_path):
     result = run_post(tmp_path)
+    assert result.returncode != 0
+
+
+def test_compare_offsets(tmp_path):
+    # two samples whose baselines follow their offsets
+    spec = tmp_path / "spec"
+    for k, (offset, baseline) in enumerate(((0.1, -0.030), (-0.2, 0.004)), start=1):
+        name = f"tt_sample_{k}"
+        (spec / "follower" / name).mkdir(parents=True)
+        (spec / "follower" / name / "run.log").write_text(f"ota_offset_mv = {offset}\n")
+        (spec / "powerup" / name).mkdir(parents=True)
+        write_record(spec / "powerup" / name, record(events=EVENTS[:1], baselines=(baseline,)))
+    result = subprocess.run([sys.executable, "-m", "cowbird.recovery", "compare", str(spec)],
+                            env=dict(os.environ, PYTHONPATH=str(ROOT)),
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "11.80" in result.stdout and "-23.60" in result.stdout
+    assert "baseline against 118 times the offset: correlation -1.00" in result.stdout
+
+
+def test_compare_fails_without_an_offset(tmp_path):
+    spec = tmp_path / "spec"
+    (spec / "follower" / "tt_sample_1").mkdir(parents=True)
+    (spec / "follower" / "tt_sample_1" / "run.log").write_text("no figure\n")
+    result = subprocess.run([sys.executable, "-m", "cowbird.recovery", "compare", str(spec)],
+                            env=dict(os.environ, PYTHONPATH=str(ROOT)),
+                            capture_output=True, text=True)
     assert result.returncode != 0
