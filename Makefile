@@ -148,11 +148,14 @@ ecg:
 # beside the amplifier's own offset in each. A failed run leaves the
 # previous record in place.
 RECORD_CORNERS := tt,ss,ff,sf,fs
+comma          := ,
 
 records: $(GDS)
 	mkdir -p runs
 	{ signoff sim runs/records.toml record --corner $(RECORD_CORNERS) -j $(JOBS) \
 	    --out build/records/record && \
+	  for corner in $(subst $(comma), ,$(RECORD_CORNERS)); do \
+	    grep -H '^event' build/records/record/spec/record/$$corner/post.log; done && \
 	  signoff sim runs/records.toml powerup follower --corner tt --samples 30 -j $(JOBS) \
 	    --out build/records/mismatch && \
 	  $(PYTHON) -m cowbird.recovery compare build/records/mismatch/spec; } \

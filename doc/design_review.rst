@@ -235,7 +235,7 @@ The architecture was revised for the four states and reviewed again. Its serious
      - A crystal-rate clock in the co-simulated sequence blows the CI time.
      - serious
      - Counts at 1.024 kHz; the recovery record is driven from the bench with 50 us steps, and one power-up runs with ``cowbird_control`` through d_cosim.
-     - ``recovery`` bench, about 5.5 CPU-min a corner at tt; ``cosim`` bench, about 9 CPU-min a corner (each of the 2048 clock edges a second forces short steps, about four times the points of the bench-driven power-up).
+     - ``cosim`` bench with a digital clock, about 65 CPU-s a corner, and the ``recovery`` bench's one release, about 70 CPU-s a corner (``runs/ci_cost.txt``); the five-event record is ``make records``, outside CI.
 
 5. Review of the logic, the co-simulated power-up and the model
 ===============================================================
@@ -283,3 +283,78 @@ The architecture was revised for the four states and reviewed again. Its serious
      - ``cosim`` bench (row ``powerup_error``).
 
 Checked with no fault found: reset in each state and shorter than a clock period, a request held across the reset release, the state lengths after release (6 edges, then 1536 and 1024 cycles), a request shorter than a clock period (dropped; the datasheet asks for two periods), the clock stopped through reset, registered pins with no decode glitch, false paths only on the two synchronised inputs, the timed reset removal path, the port order of d_cosim against ngspice's Icarus shim, the bridge threshold at half of ``vdig``, that the model's noise deck holds only the Verilog-A modules and the kit's MIM capacitors (so the comparison is not circular), and that each fit leaves its start values.
+
+6. Third review: release errors, two leads and the right-leg drive
+===================================================================
+
+The revision that names the three terms of the baseline after a release was reviewed by hand calculation (E1 to E4), and the landed channel was measured by a reader on scratch copies of the sign-off decks (K1 to K8). Each row below gives the finding, what was done and the bench, row or test that covers it. E2 to E4 concern the two-lead front end, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - At every release ``o1`` stepped from ``vss`` to its operating point and the pair's overlap put about 50 fC on ``gp``, +257 mV at the start of output settle.
+     - serious
+     - The driver-off clamp holds ``o1`` on ``dn``, a new port of the OTA and the output stage and a pin of the OTA layout.
+     - Row ``release_step`` (``recovery`` bench, every corner); ``signoff/cowbird_ota.toml`` (LVS and extraction of the new pin).
+   * - K2
+     - After the fix the baseline drifted 12 to 19 mV in output settle toward a balance set by the gate networks' currents.
+     - serious
+     - Decomposed by measurement (design notes, section 4): the mains rectified by the input settle element's unequal halves set the gates' offset, and the drift at fs comes from the gn network's junction current once the signal weakens the element. The halves were rebalanced (attempts 4 to 6).
+     - Rows ``release_baseline``, ``input_settle_error`` (``recovery``) and ``powerup_error`` (``cosim``), every corner; the last two open in ``signoff/pending``.
+   * - K3
+     - The sign-off did not finish inside its 30 minutes a run on a slower machine; CI failed.
+     - serious
+     - One release a deck, a digital clock in the power-up, coarser sweeps and steps where the figures allow, long records as make targets, ``-j`` as the core count in CI.
+     - ``runs/ci_cost.txt`` (``make cost``); ``.ci/run``.
+   * - K4
+     - The model's gate noise was fitted to the noise bench's own admittance, so half of the model check compared a fit with its data.
+     - serious
+     - The gate elements come from DC slopes of block runs, and the amplifier and gate parts of the agreement are printed.
+     - Row ``model_noise`` (``model`` bench, figures ``noise_amp_error_pct`` and ``noise_gate_error_pct``); ``tests/test_model.py``.
+   * - K5
+     - The planted model fault moved the transistor figure but no fitted parameter.
+     - minor
+     - A second planted fault in the bias, a resistor segment ten times long, moves the fitted bias current, trim slope, noise and GBW.
+     - Fault ``bias_fixed_resistor_decimal_dropped`` (row ``trim``); the wire fault stays (row ``model_noise``).
+   * - K6
+     - No trim test put the nearest code above the target.
+     - minor
+     - A case with the nearest code above the target, in both orders of the points.
+     - ``tests/test_trim.py``.
+   * - K7
+     - At 0 C with 1.1 V (ff) and 1.3 V (tt, fs) the noise bench's operating point failed, and one window sample at fs, 1.3 V, 0 C gave no margin.
+     - serious
+     - The op is retried with a shunt of a few aS on every node when the gates are off ``vref`` (design notes, section 4).
+     - ``noise`` and ``window`` benches; the three points are corners of ``runs/crossings.toml``.
+   * - K8
+     - The OTA's offset, 0.21 mV sigma over 30 samples, reaches the output 118 times over.
+     - serious
+     - Measured per sample against the power-up with the signal present (E1).
+     - ``follower`` and ``powerup`` decks of ``make records``; row ``offset_mismatch`` at rest in CI.
+   * - E1
+     - Output settle with the signal present removes the offset term too slowly for the 25 mV rows.
+     - serious
+     - Not fixed. With the signal present, 30 samples read up to 39.5 mV; output settle removes about three quarters of the term and another mismatch term of the same size remains. No storage scheme has been built.
+     - ``signoff/pending`` (``offset_with_signal``), ``make records``.
+   * - E2
+     - The drive's lowest unity loop gain missed its 16 dB row.
+     - serious
+     - Front end not built.
+     - ``signoff/pending`` (front-end rows).
+   * - E3
+     - A 300 mV step at one electrode moves the other lead's common mode for minutes.
+     - serious
+     - Front end not built.
+     - ``signoff/pending`` (front-end rows).
+   * - E4
+     - The front end with its logic was planned at tt only.
+     - serious
+     - Front end not built; the channel's power-up with the logic runs at every corner.
+     - Row ``powerup_error`` (``cosim`` bench, every corner).

@@ -69,14 +69,14 @@ The channel is specified over these operating conditions.
 
 ## 2. Results
 
-The figures below come from `signoff run signoff/cowbird.toml` as `.ci/run` ran it in a fresh clone of this tree (corners tt, ss, ff, sf and fs; 30 mismatch samples at tt where a row says so). The OTA core is simulated from its extracted layout, and the bias, output stage and feedback network from their schematics with junction areas and estimated wire loads. The logic rows come from Icarus and from the OpenROAD flow at its slow and fast corners. The worst value over the corners is given, with the bench that measures it.
+The figures below come from `signoff run signoff/cowbird.toml` in `make check`, the sign-off run of 2026-12-26 00:59 UTC that the datasheet names, and `.ci/run` in a fresh clone of this tree reached the same verdict (corners tt, ss, ff, sf and fs; 30 mismatch samples at tt where a row says so). The OTA core is simulated from its extracted layout, and the bias, output stage and feedback network from their schematics with junction areas and estimated wire loads. The logic rows come from Icarus and from the OpenROAD flow at its slow and fast corners. The worst value over the corners is given, with the bench that measures it.
 
 | Row | Limit | Worst | Corner | Bench | Status |
 |---|---|---|---|---|---|
 | Gain at 10 Hz | 39.5 to 40.5 dB | 39.75 dB | fs | `ac` | met |
 | Input-referred noise, 0.5 to 250 Hz, gate networks counted | at most 6 uVrms | 5.18 uVrms | ff | `noise` | met |
 | Upper -3 dB frequency | at least 250 Hz | 12.8 kHz | fs | `ac` | met |
-| Lower -3 dB frequency | at most 0.5 Hz | 0.13 Hz | sf | `ac` | met |
+| Lower -3 dB frequency | at most 0.5 Hz | 0.126 Hz | sf | `ac` | met |
 | Loop phase margin, normal and output settle | at least 55 deg | 82.3 deg | sf | `loop` | met |
 | Bias current after a 0 V supply ramp | 0.5 to 2.0 uA | 0.82 uA | ss | `startup` | met |
 | CMRR at 50 Hz, 30 mismatch samples at tt | at least 50 dB | 61.7 dB | tt | `cmrr` | met |
@@ -84,7 +84,7 @@ The figures below come from `signoff run signoff/cowbird.toml` as `.ci/run` ran 
 | Bias current after trim, 1.1 to 1.3 V | 0.95 to 1.05 uA | 0.986 uA | ss | `trim` | met |
 | Supply current | at most 14 uA | 7.04 uA | tt | `supply` | met |
 | Tail current lost, 100 mV supply step | at most 2% | 1.33% | sf | `headroom` | met |
-| THD at 0.5 Vpp out | at most 1% | 0.051% | tt | `channel` | met |
+| THD at 0.5 Vpp out | at most 1% | 0.052% | tt | `channel` | met |
 | Transient gain at 0.5 Vpp out | 39.5 to 40.5 dB | 39.73 dB | fs | `channel` | met |
 | Mains products at 30 and 70 Hz | at most 1% | 0.43% | fs | `channel` | met |
 | DC window margins, nominal and 30 samples | at least 0 mV | 13.3 mV | sf | `window` | met |
@@ -92,15 +92,16 @@ The figures below come from `signoff run signoff/cowbird.toml` as `.ci/run` ran 
 | gn pseudo-resistor at 0 V and at 0.25 V | at least 2e12 ohm, at most 1% | met | all | `pseudores` | met |
 | gp pseudo-resistor at 0 V | at least 2e12 ohm | 2.5e11 ohm | fs | `pseudores` | not met |
 | gp pseudo-resistor current at 0.25 V | at most 1% | 770% | sf | `pseudores` | not met |
-| gp, gn and out from vref 1 ms into restore | at most 1 mV | 0.36 mV | fs | `recovery` | met |
-| gp from vref at the end of input settle | at most 5 mV | 8.0 mV | fs | `recovery` | not met |
-| Output baseline after power-up, `cowbird_control` in the loop | at most 10 mV | 179 mV | ff | `cosim` | not met |
-| Output baseline after a release or an electrode step | at most 25 mV | 188 mV | ff | `recovery` | not met |
-| Output swing after output settle, no clipping | at least 95% | 96.9% | fs | `recovery` | met |
-| Input settle time constant | 0.3 to 0.9 s | 0.22 s | ff | `settle` | not met |
+| gp, gn and out from vref 1 ms into restore, at power-up | at most 1 mV | 0.011 mV | fs | `cosim` | met |
+| gp from vref at the end of input settle | at most 5 mV | 5.35 mV | sf | `recovery` | not met |
+| Output baseline after power-up, `cowbird_control` in the loop | at most 10 mV | 12.5 mV | fs | `cosim` | not met |
+| Output baseline after a release at the signal crest and mains trough | at most 25 mV | 10.5 mV | tt | `recovery` | met |
+| Output step over the first 50 ms of output settle | at most 15 mV | 7.6 mV | fs | `recovery` | met |
+| Output swing after output settle, no clipping | at least 95% | 98.2% | fs | `recovery` | met |
+| Input settle time constant | 0.3 to 0.9 s | 0.20 s | ff | `settle` | not met |
 | Output settle time constant | 0.15 to 0.9 s | 0.20 s | tt | `settle` | met |
-| Output offset after power-up, 30 samples at tt | within 25 mV | 138 mV | tt | `offset` | not met |
-| Model noise against the transistors | at most 20% | 0.18% | sf | `model` | met |
+| Output offset after power-up at rest, 30 samples at tt | within 25 mV | 1.07 mV | tt | `offset` | met |
+| Model noise against the transistors (transistor `.noise` plus 4kT Re(Y)) | at most 20% | 3.8% | ss | `model` | met |
 | Logic testbench failures and unknown outputs after reset | 0 | 0 | | `logic` | met |
 | Logic setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.079 ns (hold) | fast | `flow` | met |
 | Logic routing and DRC violations | 0 | 0 | | `flow` | met |
@@ -108,7 +109,7 @@ The figures below come from `signoff run signoff/cowbird.toml` as `.ci/run` ran 
 | Noise, stretch | at most 4 uVrms | 5.18 uVrms | ff | `noise` | not met (printed only) |
 | PSRR at 50 Hz, stretch | at least 60 dB | 69.0 dB | sf | `psrr` | met |
 
-Every row that is not met is listed with its reason in `signoff/pending`, and the design notes record the three attempts behind each recovery row. The datasheet, `doc/datasheet.md`, gives every row with its minimum, typical and maximum over the corners.
+Every row that is not met is listed with its reason in `signoff/pending`, and the design notes record the attempts and the measured decomposition behind each recovery row. With the signal present the power-up offset over 30 mismatch samples reads up to 39.5 mV (`make records`, `runs/records.txt`), which `signoff/pending` also lists. The datasheet, `doc/datasheet.md`, gives every row with its minimum, typical and maximum over the corners.
 
 ## 3. Use
 
@@ -121,6 +122,17 @@ make check                   # short tests, signoff run on each configuration, a
 
 `make trim CORNER=ff` runs the trim search at 27 C and records the untrimmed and trimmed current in `runs/`. `make layout` draws the OTA core and signs it off (DRC, LVS, extraction, its open-loop row and its planted fault), and `make pex` runs the benches on the extracted core. `make test` runs the short tests alone. `make flow` takes `cowbird_control` through the OpenROAD flow and prints its slack and violations.
 
+`make records` runs what is too long for CI and writes `runs/records.txt`: the five-event recovery record at every corner (power-up, releases at the signal crest and at the mains trough, and 300 mV electrode steps of both signs), the power-up with the signal present over 30 mismatch samples at tt, and the amplifier's own offset in the same samples. `make cost` runs every bench at every corner on its own and writes the CPU time of each to `runs/ci_cost.txt`. Each sign-off run must stay under 4 CPU-min there and the whole sign-off under 60 CPU-min, so that a machine five times slower stays inside the sign-off's 30 minutes a run.
+
+The recovery rows run as follows.
+
+| Row | In CI, every corner unless noted | Outside CI |
+|---|---|---|
+| `restore_error`, `powerup_error` | `cosim`: power-up with `cowbird_control` through d_cosim | `make records`: power-up of the five-event record |
+| `input_settle_error`, `release_baseline`, `release_step`, `release_swing` | `recovery`: one release from restore at the 20 Hz crest and the 50 Hz trough | `make records`: releases at the crest and the trough, 300 mV steps of both signs |
+| `offset_mismatch` | `offset`: power-up at rest, 30 mismatch samples at tt | `make records`: power-up with the signal present, 30 samples at tt, beside the amplifier's offset in each |
+| `tau_input_settle`, `tau_output_settle` | `settle` | |
+
 `make budget` prints the gain error, noise, CMRR and current of the last sign-off run, each tagged with the netlist it came from (schematic, extracted OTA core, or model) and naming its run; with no run yet it runs its own benches at the five corners first. `make ecg CORNER=tt` fits the model at that corner and runs a ten-second ECG-like record on it (300 mV of electrode offset, 100 mVpp of 50 Hz common mode), prints the output's gain, baseline and mains residue, records them in `runs/ecg_<corner>.txt` and plots `doc/ecg.png`. `make datasheet` writes `doc/datasheet.md` and its plots from the last sign-off run, the model's fit and the flow's reports, running the sign-off first where there is no run.
 
 The project needs ngspice 45 (with d_cosim), Magic, netgen and KLayout, OpenVAF, Icarus Verilog, Yosys, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), the SKY130 PDK under `$PDK_ROOT`, Python 3.11 or later with NumPy, SciPy, Matplotlib and pytest (`.ci/run` makes a virtual environment under `build/`), and `signoff`, the sign-off command that judges every row of the specification (`signoff help`). Only a run whose last line reads SIGNOFF PASS is signed off. The present state ends in SIGNOFF OPEN, with the open items in `signoff/pending`. A run leaves its figures in `build/signoff/cowbird/spec/table.md` and `values.csv`, and each bench's deck and log beside them.
@@ -130,13 +142,13 @@ The project needs ngspice 45 (with d_cosim), Magic, netgen and KLayout, OpenVAF,
 | Folder | Contents |
 |---|---|
 | `spice/` | One hand-written subcircuit a block |
-| `bench/` | ngspice testbenches, one a bench |
+| `bench/` | ngspice testbenches, one a bench, the model's block decks, and the includes that most channel decks share (supplies and code 16, control pins in the normal state, electrodes, the channel instance, the operating-point checks) |
 | `layout/` | Magic script of the OTA core, and the script that draws its PNG |
 | `rtl/` | `cowbird_control` and its Icarus testbenches |
 | `flow/` | OpenROAD flow configuration and constraints of `cowbird_control` |
 | `model/` | Verilog-A model of the channel |
-| `cowbird/` | Python: raw-file reader, noise integration, channel spectrum, recovery figures, trim search, model fit and ECG record, logic and flow readers, budget and datasheet writers |
+| `cowbird/` | Python: one ngspice runner, raw-file reader, noise integration, channel spectrum, recovery figures, trim search, model fit and ECG record, logic and flow readers, budget, datasheet and CPU-time writers |
 | `tests/` | Short tests, `cases/` written here, `faults/` planted faults |
 | `signoff/` | Configurations, the copied limits, `pending` |
-| `runs/` | Records of runs made by hand outside CI (corner crossings, trim) |
+| `runs/` | Records of runs made outside CI (corner crossings, trim, the long recovery records, the ECG record) and the CPU time of each bench |
 | `doc/` | Design review table, design notes, layout plot |

@@ -2,7 +2,7 @@
 
 <!-- Written by make datasheet (cowbird/datasheet.py) from a sign-off run. Edit the generator, not this file. -->
 
-Every figure and plot below comes from the sign-off run of 2026-12-25 19:10 UTC (`make check`, verdict OPEN), unless its caption names another run.
+Every figure and plot below comes from the sign-off run of 2026-12-26 00:59 UTC (`make check`, verdict OPEN), unless its caption names another run.
 
 ## 1. Description
 
@@ -49,106 +49,159 @@ The channel is specified from 1.1 to 1.3 V and from 0 to 70 C, with `vref` at 0.
 
 ## 4. Electrical characteristics
 
-The following table gives every row of the specification and of the project. Min and max are taken over the corners (or samples) in the Condition column, and Typ is the tt value. The Netlist column says whether the OTA core was simulated from its layout extraction. A row marked missed is open and is listed in section 8.
+The tables below give every row of the specification and of the project, grouped by function. Min and Max are taken over the corners or mismatch samples in the Condition column, and Typ is the value at tt (the median where tt was run under several conditions or samples). Every bench that holds the OTA core simulates it from its extracted layout, and the bias, the output stage and the feedback network from their schematics. The status of a binding row is the run's own judgement. A row marked open is not met and is listed in section 8, and a stretch row is printed but gates nothing.
 
-| Parameter | Condition | Min | Typ | Max | Unit | Limit | Bench | Netlist | Status |
-|---|---|---|---|---|---|---|---|---|---|
-| Gain at 10 Hz, untrimmed, extracted OTA core | tt, ss, ff, sf, fs | 39.75 | 39.83 | 39.83 | dB | min 39.5, max 40.5 | `ac` | extracted cowbird_ota | met |
-| Input-referred noise, 0.5 to 250 Hz, extracted OTA core | tt, ss, ff, sf, fs | 1.969 | 2.324 | 5.179 | uVrms | max 6 | `noise` | extracted cowbird_ota | met |
-| Upper -3 dB frequency into 10 pF | tt, ss, ff, sf, fs | 1.28e+04 | 1.63e+04 | 2.08e+04 | Hz | min 250 | `ac` | extracted cowbird_ota | met |
-| Loop phase margin, feedback network and 10 pF in place | tt, ss, ff, sf, fs | 82.26 | 83.26 | 85.1 | deg | min 55 | `loop` | extracted cowbird_ota | met |
-| Bias current after a 0 V supply ramp | tt, ss, ff, sf, fs | 0.8155 | 1 | 1.3 | uA | min 0.5, max 2 | `startup` | schematic | met |
-| CMRR at 50 Hz, untrimmed, lowest of 30 mismatch samples at tt | 30 mismatch samples at tt | 61.73 | 62.02 | 64.03 | dB | min 50 | `cmrr` | extracted cowbird_ota | met |
-| Bias current after trim at 1.2 V, 27 C, held across supply | tt, ss, ff, sf, fs; temp=27 vdd=1.1; temp=27 vdd=1.2; temp=27 vdd=1.3 | 0.9863 | 0.9976 | 1.009 | uA | min 0.95, max 1.05 | `trim` | schematic | met |
-| Supply current | tt | 7.036 | 7.036 | 7.036 | uA | max 14 | `supply` | extracted cowbird_ota | met |
-| Tail current lost as the OTA supply falls 100 mV to the corner's, 0.5 V common mode | tt, ss, ff, sf, fs | 0.3534 | 0.4674 | 1.334 | % | max 2 | `headroom` | extracted cowbird_ota | met |
-| THD (H2 to H4) at 0.5 Vpp out, 300 mV offset and 50 Hz common mode | tt | 0.051 | 0.051 | 0.051 | % | max 1 | `channel` | extracted cowbird_ota | met |
-| Transient gain at 0.5 Vpp out, 300 mV offset and 50 Hz common mode | tt, ss, ff, sf, fs | 39.73 | 39.81 | 39.83 | dB | min 39.5, max 40.5 | `channel` | extracted cowbird_ota | met |
-| Model integrated noise against the transistors | tt, ss, ff, sf, fs | 0.0364 | 0.1353 | 0.1781 | % | max 20 | `model` | model against transistors | met |
-| Self-checking bench failures | tt | 0 | 0 | 0 |  | max 0 | `logic` | RTL in Icarus | met |
-| Outputs unknown after reset in Icarus | tt | 0 | 0 | 0 |  | max 0 | `logic` | RTL in Icarus | met |
-| Worst setup slack, slow and fast corners | tt | 7.81e+05 | 7.81e+05 | 7.81e+05 | ns | min 0 | `flow` | routed netlist in OpenSTA | met |
-| Worst hold slack, slow and fast corners | tt | 0.0791 | 0.0791 | 0.0791 | ns | min 0 | `flow` | routed netlist in OpenSTA | met |
-| Routing and DRC violations | tt | 0 | 0 | 0 |  | max 0 | `flow` | routed netlist in OpenSTA | met |
-| Input-referred noise, stretch | tt, ss, ff, sf, fs | 1.969 | 2.324 | 5.179 | uVrms | max 4 (stretch) | `noise` | extracted cowbird_ota | missed (stretch) |
-| PSRR at 50 Hz, stretch | tt, ss, ff, sf, fs | 69.05 | 78.74 | 80.35 | dB | min 60 (stretch) | `psrr` | extracted cowbird_ota | met (stretch) |
-| Lower -3 dB frequency, every junction counted | tt, ss, ff, sf, fs | 0.01727 | 0.09811 | 0.1256 | Hz | max 0.5 | `ac` | extracted cowbird_ota | met |
-| Loop phase margin in output settle | tt, ss, ff, sf, fs | 82.26 | 83.26 | 85.1 | deg | min 55 | `loop` | extracted cowbird_ota | met |
-| gp pseudo-resistor at 0 V | tt, ss, ff, sf, fs | 249 | 1530 | 2095 | Gohm | min 2000 | `pseudores` | schematic | missed |
-| gn pseudo-resistor at 0 V | tt, ss, ff, sf, fs | 6414 | 7672 | 5.28e+04 | Gohm | min 2000 | `pseudores` | schematic | met |
-| gp pseudo-resistor current at 0.25 V, share of Cf's signal current | tt, ss, ff, sf, fs | 348.6 | 390.7 | 770.5 | % | max 1 | `pseudores` | schematic | missed |
-| gn pseudo-resistor current at 0.25 V, share of Cf's signal current | tt, ss, ff, sf, fs | 0.07536 | 0.2689 | 0.3225 | % | max 1 | `pseudores` | schematic | met |
-| Pull of a floating gp from vref in the normal state | tt, ss, ff, sf, fs | 0 | 0.01559 | 0.3101 | mV | max 2 | `pseudores` | schematic | met |
-| Tail source-drain voltage over 4 UT, common mode 0.45 and 0.55 V | tt, ss, ff, sf, fs | 13.34 | 305.5 | 558.2 | mV | min 0 | `window` | extracted cowbird_ota | met |
-| Input pair source-drain voltage over 4 UT, common mode 0.45 and 0.55 V | tt, ss, ff, sf, fs | 18.71 | 260.5 | 472 | mV | min 0 | `window` | extracted cowbird_ota | met |
-| Output-side load drain voltage over 4 UT, common mode 0.45 and 0.55 V | tt, ss, ff, sf, fs | 140.7 | 206 | 254.2 | mV | min 0 | `window` | extracted cowbird_ota | met |
-| Output current source drain voltage over 4 UT at rest | tt, ss, ff, sf, fs | 433.5 | 546.6 | 637.2 | mV | min 0 | `window` | extracted cowbird_ota | met |
-| Larger mains product (30 or 70 Hz) at 0.5 Vpp out, 300 mV offset and 100 mVpp 50 Hz common mode | tt, ss, ff, sf, fs | 0.0167 | 0.0232 | 0.4326 | % | max 1 | `channel` | extracted cowbird_ota | met |
-| CMRR at 50 Hz without mismatch, every corner | tt, ss, ff, sf, fs | 58.95 | 61.8 | 62.29 | dB | min 50 | `cmrr` | extracted cowbird_ota | met |
-| gp, gn and out from vref 1 ms into restore | tt, ss, ff, sf, fs | 0.193 | 0.193 | 0.3642 | mV | max 1 | `recovery` | extracted cowbird_ota | met |
-| gp from vref at the end of input settle, mean over a mains period | tt, ss, ff, sf, fs | 2.877 | 2.877 | 7.967 | mV | max 5 | `recovery` | extracted cowbird_ota | missed |
-| Output baseline from vref after the power-up sequence, driven by cowbird_control | tt, ss, ff, sf, fs | 74.9 | 74.9 | 179.5 | mV | max 10 | `cosim` | extracted cowbird_ota | missed |
-| Output baseline from vref after output settle, releases at the signal peak and mains trough and 300 mV steps | tt, ss, ff, sf, fs | 77.42 | 77.42 | 187.6 | mV | max 25 | `recovery` | extracted cowbird_ota | missed |
-| Output swing after output settle against 0.5 Vpp, no clipping | tt, ss, ff, sf, fs | 96.92 | 97.96 | 98.15 | % | min 95 | `recovery` | extracted cowbird_ota | met |
-| Time constant of gp in input settle | tt, ss, ff, sf, fs | 0.2166 | 0.5377 | 0.9311 | s | min 0.3, max 0.9 | `settle` | extracted cowbird_ota | missed |
-| Time constant of the output baseline in output settle | tt, ss, ff, sf, fs | 0.2009 | 0.2009 | 0.7425 | s | min 0.15, max 0.9 | `settle` | extracted cowbird_ota | met |
-| Output baseline from vref after the power-up sequence, 30 mismatch samples at tt | 30 mismatch samples at tt | 1.813 | 22.09 | 137.6 | mV | min -25, max 25 | `offset` | extracted cowbird_ota | missed |
-| Tail margin over 4 UT, 30 mismatch samples at tt | 30 mismatch samples at tt | 303.1 | 305.4 | 306.8 | mV | min 0 | `window` | extracted cowbird_ota | met |
-| Pair margin over 4 UT, 30 mismatch samples at tt | 30 mismatch samples at tt | 260.1 | 260.6 | 260.9 | mV | min 0 | `window` | extracted cowbird_ota | met |
-| Load margin over 4 UT, 30 mismatch samples at tt | 30 mismatch samples at tt | 204.9 | 206 | 207.9 | mV | min 0 | `window` | extracted cowbird_ota | met |
+### 4.1 Gain and bandwidth
 
-### 4.1 Model
+The closed-loop gain, the band edges and the loop phase margin are as follows.
 
-The Verilog-A model takes these parameters from block simulations at each corner of the same run (`model` bench).
+| Parameter | Condition | Min | Typ | Max | Limit | Bench | Status |
+|---|---|---|---|---|---|---|---|
+| Gain at 10 Hz, untrimmed | all corners | 39.75 dB | 39.83 dB | 39.83 dB | 39.5 to 40.5 dB | `ac` | met |
+| Upper -3 dB frequency into 10 pF | all corners | 12.8 kHz | 16.3 kHz | 20.8 kHz | at least 250 Hz | `ac` | met |
+| Lower -3 dB frequency, every junction counted | all corners | 17.3 mHz | 98 mHz | 126 mHz | at most 500 mHz | `ac` | met |
+| Loop phase margin, feedback network and 10 pF in place | all corners | 82.3 deg | 83.3 deg | 85.1 deg | at least 55 deg | `loop` | met |
+| Loop phase margin in output settle | all corners | 82.3 deg | 83.3 deg | 85.1 deg | at least 55 deg | `loop` | met |
+
+### 4.2 Noise
+
+The input-referred noise is integrated from 0.5 to 250 Hz with the noise of both gate networks counted.
+
+| Parameter | Condition | Min | Typ | Max | Limit | Bench | Status |
+|---|---|---|---|---|---|---|---|
+| Input-referred noise, 0.5 to 250 Hz | all corners | 1.97 uVrms | 2.32 uVrms | 5.18 uVrms | at most 6 uVrms | `noise` | met |
+| Input-referred noise, stretch | all corners | 1.97 uVrms | 2.32 uVrms | 5.18 uVrms | at most 4 uVrms | `noise` | not met (stretch) |
+
+### 4.3 Rejection
+
+Common-mode and supply rejection at 50 Hz and the mains products in the output are as follows.
+
+| Parameter | Condition | Min | Typ | Max | Limit | Bench | Status |
+|---|---|---|---|---|---|---|---|
+| CMRR at 50 Hz, untrimmed, lowest of 30 mismatch samples at tt | 30 mismatch samples at tt | 61.74 dB | 62.02 dB | 64.04 dB | at least 50 dB | `cmrr` | met |
+| CMRR at 50 Hz without mismatch, every corner | all corners | 57.92 dB | 61.79 dB | 62.3 dB | at least 50 dB | `cmrr` | met |
+| PSRR at 50 Hz, stretch | all corners | 69.05 dB | 78.74 dB | 80.35 dB | at least 60 dB | `psrr` | met (stretch) |
+| Larger mains product (30 or 70 Hz) at 0.5 Vpp out, 300 mV offset and 100 mVpp 50 Hz common mode | all corners | 0.0168% | 0.0232% | 0.432% | at most 1% | `channel` | met |
+
+### 4.4 Supply, bias and trim
+
+The supply current and the bias current at start-up and after trim are as follows.
+
+| Parameter | Condition | Min | Typ | Max | Limit | Bench | Status |
+|---|---|---|---|---|---|---|---|
+| Supply current | tt | 7.04 uA | 7.04 uA | 7.04 uA | at most 14 uA | `supply` | met |
+| Bias current after a 0 V supply ramp | all corners | 816 nA | 1 uA | 1.3 uA | 500 nA to 2 uA | `startup` | met |
+| Bias current after trim at 1.2 V, 27 C, held across supply | all corners, 27 C, 1.1, 1.2, 1.3 V | 986 nA | 998 nA | 1.01 uA | 950 nA to 1.05 uA | `trim` | met |
+
+### 4.5 Signal range
+
+Each window margin is the source-drain voltage of a critical transistor above 4 UT. The transient gain and distortion are taken at 0.5 Vpp out.
+
+| Parameter | Condition | Min | Typ | Max | Limit | Bench | Status |
+|---|---|---|---|---|---|---|---|
+| Tail current lost as the OTA supply falls 100 mV to the corner's, 0.5 V common mode | all corners | 0.353% | 0.467% | 1.33% | at most 2% | `headroom` | met |
+| Tail source-drain voltage over 4 UT, common mode 0.45 and 0.55 V | all corners | 13.3 mV | 305 mV | 558 mV | at least 0 mV | `window` | met |
+| Input pair source-drain voltage over 4 UT, common mode 0.45 and 0.55 V | all corners | 18.7 mV | 260 mV | 472 mV | at least 0 mV | `window` | met |
+| Output-side load drain voltage over 4 UT, common mode 0.45 and 0.55 V | all corners | 141 mV | 206 mV | 254 mV | at least 0 mV | `window` | met |
+| Output current source drain voltage over 4 UT at rest | all corners | 434 mV | 547 mV | 637 mV | at least 0 mV | `window` | met |
+| Tail margin over 4 UT, 30 mismatch samples at tt | 30 mismatch samples at tt | 303 mV | 305 mV | 307 mV | at least 0 mV | `window` | met |
+| Pair margin over 4 UT, 30 mismatch samples at tt | 30 mismatch samples at tt | 260 mV | 261 mV | 261 mV | at least 0 mV | `window` | met |
+| Load margin over 4 UT, 30 mismatch samples at tt | 30 mismatch samples at tt | 205 mV | 206 mV | 208 mV | at least 0 mV | `window` | met |
+| Transient gain at 0.5 Vpp out, 300 mV offset and 50 Hz common mode | all corners | 39.73 dB | 39.81 dB | 39.83 dB | 39.5 to 40.5 dB | `channel` | met |
+| THD (H2 to H4) at 0.5 Vpp out, 300 mV offset and 50 Hz common mode | tt | 0.0517% | 0.0517% | 0.0517% | at most 1% | `channel` | met |
+
+### 4.6 Gate network
+
+The pseudo-resistors and hold elements at the amplifier inputs (`gp`, `gn`) have the following characteristics.
+
+| Parameter | Condition | Min | Typ | Max | Limit | Bench | Status |
+|---|---|---|---|---|---|---|---|
+| gp pseudo-resistor at 0 V | all corners | 249 Gohm | 1.53 Tohm | 2.1 Tohm | at least 2 Tohm | `pseudores` | not met (open) |
+| gn pseudo-resistor at 0 V | all corners | 6.08 Tohm | 7.67 Tohm | 52.8 Tohm | at least 2 Tohm | `pseudores` | met |
+| gp pseudo-resistor current at 0.25 V, share of Cf's signal current | all corners | 349% | 391% | 770% | at most 1% | `pseudores` | not met (open) |
+| gn pseudo-resistor current at 0.25 V, share of Cf's signal current | all corners | 0.0753% | 0.269% | 0.322% | at most 1% | `pseudores` | met |
+| Pull of a floating gp from vref in the normal state | all corners | 0.00136 mV | 0.0179 mV | 0.31 mV | at most 2 mV | `pseudores` | met |
+
+### 4.7 Restore and settle
+
+The restore and settle sequence of section 5 leaves the following errors and time constants.
+
+| Parameter | Condition | Min | Typ | Max | Limit | Bench | Status |
+|---|---|---|---|---|---|---|---|
+| gp, gn and out from vref 1 ms into restore, at power-up | all corners | 0.0021 mV | 0.0021 mV | 0.0109 mV | at most 1 mV | `cosim` | met |
+| gp from vref at the end of input settle, mean over a mains period | all corners | 0.17 mV | 0.932 mV | 5.35 mV | at most 5 mV | `recovery` | not met (open) |
+| Output baseline from vref after the power-up sequence, driven by cowbird_control | all corners | 5.13 mV | 9.08 mV | 12.5 mV | at most 10 mV | `cosim` | not met (open) |
+| Output baseline from vref after output settle, release at the signal crest and mains trough | all corners | 4.55 mV | 10.5 mV | 10.5 mV | at most 25 mV | `recovery` | met |
+| Output swing after output settle against 0.5 Vpp, no clipping | all corners | 98.2% | 98.7% | 99.3% | at least 95% | `recovery` | met |
+| Mean of out less vref over the first 50 ms of output settle | all corners | 3.14 mV | 3.14 mV | 7.58 mV | at most 15 mV | `recovery` | met |
+| Time constant of gp in input settle | all corners | 202 ms | 468 ms | 844 ms | 300 to 900 ms | `settle` | not met (open) |
+| Time constant of the output baseline in output settle | all corners | 200 ms | 200 ms | 742 ms | 150 to 900 ms | `settle` | met |
+| Output baseline from vref after the power-up sequence, 30 mismatch samples at tt | 30 mismatch samples at tt | -0.978 mV | -0.171 mV | 1.07 mV | -25 to 25 mV | `offset` | met |
+
+### 4.8 Model
+
+The Verilog-A model is compared with the transistors at each corner.
+
+| Parameter | Condition | Min | Typ | Max | Limit | Bench | Status |
+|---|---|---|---|---|---|---|---|
+| Model integrated noise against the transistors | all corners | 0.0367% | 1.99% | 3.77% | at most 20% | `model` | met |
+
+The model takes these parameters from block simulations at each corner of the same run (`model` bench).
 
 | Parameter | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| `noise_error_pct` | 0.1353 | 0.0364 | 0.04583 | 0.1781 | 0.102 |
-| `model_noise_uvrms` | 2.32 | 1.968 | 5.177 | 2.297 | 4.183 |
-| `transistor_noise_uvrms` | 2.324 | 1.969 | 5.179 | 2.301 | 4.187 |
-| `transistor_amplifier_noise_uvrms` | 1.582 | 1.486 | 1.725 | 1.531 | 1.674 |
-| `transistor_gate_noise_uvrms` | 1.702 | 1.291 | 4.883 | 1.718 | 3.838 |
-| `transistor_g_gp_ps` | 0.791 | 0.6311 | 3.798 | 0.6462 | 3.974 |
-| `transistor_g_gn_ps` | 0.7674 | 0.6154 | 3.798 | 0.6614 | 3.974 |
-| `model_g_gp_ps` | 0.7837 | 0.6279 | 3.798 | 0.6387 | 3.974 |
-| `model_g_gn_ps` | 0.7837 | 0.6279 | 3.798 | 0.6557 | 3.974 |
-| `admittance_fit_top_gp_hz` | 1000 | 1000 | 1000 | 79.43 | 1000 |
-| `admittance_fit_top_gn_hz` | 1000 | 1000 | 1000 | 1000 | 1000 |
-| `gain_error_db` | -0.156 | -0.1539 | -0.1723 | -0.162 | -0.2231 |
-| `a0_db` | 77.95 | 78.41 | 76.81 | 78.46 | 74.11 |
-| `gbw_hz` | 1.92e+06 | 1.5e+06 | 2.5e+06 | 2.4e+06 | 1.49e+06 |
-| `pole2_hz` | 9.54e+04 | 9.08e+04 | 1.01e+05 | 1.01e+05 | 9.22e+04 |
-| `c_diff_pf` | 3.071 | 3.032 | 3.13 | 3.012 | 3.093 |
-| `c_cm_p_pf` | 0.2982 | 0.3014 | 0.3163 | 0.3317 | 0.3722 |
-| `c_cm_n_pf` | 0.3138 | 0.3173 | 0.332 | 0.3483 | 0.3878 |
-| `cm_ratio_ppm` | 38.13 | 64.13 | 65.42 | 148.6 | 279.5 |
-| `white_nv_rthz` | 41.51 | 42.13 | 41.33 | 36.83 | 47.29 |
-| `flicker_corner_hz` | 68.11 | 60.64 | 77.33 | 78.54 | 59.51 |
-| `flicker_exponent` | 1.138 | 1.139 | 1.139 | 1.137 | 1.141 |
-| `offset_uv` | -8.324 | 4.818 | -24.32 | 13.64 | -40.34 |
-| `out_low_v` | 0.02204 | 0.01726 | 0.03112 | 0.01754 | 0.03592 |
-| `out_high_v` | 1.174 | 1.08 | 1.26 | 1.079 | 1.056 |
-| `out_knee_v` | 0.1909 | 0.2195 | 0.1454 | 0.2227 | 0.1392 |
-| `ibias_ua` | 1.001 | 0.816 | 1.301 | 1.086 | 0.9743 |
-| `r_pseudo_gp_gohm` | 1554 | 2111 | 263.3 | 1997 | 251.7 |
-| `r_slow_branch_gp_gohm` | 6892 | 6439 | 1000 | 7203 | 1000 |
-| `c_slow_branch_gp_ff` | 12.37 | 29.84 | 0 | 27.81 | 0 |
-| `r_fast_branch_gp_gohm` | 1000 | 1000 | 1000 | 1000 | 1000 |
-| `c_fast_branch_gp_ff` | 0 | 0 | 0 | 0 | 0 |
-| `i_leak_gp_fa` | 0.0245 | 0.02407 | 0.3154 | -0.00206 | 1.245 |
-| `r_input_settle_gp_gohm` | 21.07 | 33.53 | 9.288 | 33.51 | 8.843 |
-| `r_output_settle_gp_gohm` | 678.1 | 1409 | 52.54 | 1106 | 50.05 |
-| `r_pseudo_gn_gohm` | 7656 | 7355 | 5.26e+04 | 6073 | 1.17e+04 |
-| `g_shunt_gn_ps` | 0.5129 | 0.3377 | 3.779 | 0.3361 | 3.888 |
-| `r_slow_branch_gn_gohm` | 6890 | 6440 | 1000 | 6406 | 1000 |
-| `c_slow_branch_gn_ff` | 12.29 | 29.85 | 0 | 27.9 | 0 |
-| `r_fast_branch_gn_gohm` | 1000 | 1000 | 1000 | 1000 | 1000 |
-| `c_fast_branch_gn_ff` | 0 | 0 | 0 | 0 | 0 |
-| `i_leak_gn_fa` | 0.02494 | 0.02331 | 0.3154 | 0.00184 | 1.244 |
-| `r_input_settle_gn_gohm` | 21.07 | 33.53 | 9.288 | 33.51 | 8.843 |
-| `r_output_settle_gn_gohm` | 996.9 | 1482 | 4614 | 1151 | 3250 |
-| `ibias16_ua` | 0.9993 | 0.8145 | 1.299 | 1.084 | 0.9726 |
-| `trim_slope_pct_per_code` | 1.576 | 1.589 | 1.565 | 1.6 | 1.554 |
+| `noise_error` | 1.99% | 3.77% | 0.0367% | 1.93% | 0.0937% |
+| `noise_amp_error` | 0.494% | 0.438% | 0.422% | 0.444% | 0.637% |
+| `noise_gate_error` | 3.31% | 8.38% | 0.0112% | 3.13% | 0.00921% |
+| `model_noise` | 2.27 uVrms | 1.89 uVrms | 5.18 uVrms | 2.26 uVrms | 4.18 uVrms |
+| `model_amplifier_noise` | 1.57 uVrms | 1.48 uVrms | 1.72 uVrms | 1.52 uVrms | 1.66 uVrms |
+| `model_gate_noise` | 1.64 uVrms | 1.18 uVrms | 4.88 uVrms | 1.66 uVrms | 3.84 uVrms |
+| `reference_noise` | 2.32 uVrms | 1.97 uVrms | 5.18 uVrms | 2.3 uVrms | 4.19 uVrms |
+| `reference_amplifier_noise` | 1.58 uVrms | 1.49 uVrms | 1.72 uVrms | 1.53 uVrms | 1.67 uVrms |
+| `reference_gate_noise` | 1.7 uVrms | 1.29 uVrms | 4.88 uVrms | 1.72 uVrms | 3.84 uVrms |
+| `reference_g_gp` | 768 fS | 615 fS | 3.8 pS | 647 fS | 3.97 pS |
+| `reference_g_gn` | 781 fS | 631 fS | 3.8 pS | 661 fS | 3.97 pS |
+| `model_g_gp` | 644 fS | 474 fS | 3.8 pS | 501 fS | 3.97 pS |
+| `model_g_gn` | 644 fS | 473 fS | 3.8 pS | 607 fS | 3.97 pS |
+| `gain_error` | -0.156 dB | -0.1539 dB | -0.1723 dB | -0.162 dB | -0.2231 dB |
+| `a0` | 77.95 dB | 78.41 dB | 76.81 dB | 78.46 dB | 74.11 dB |
+| `gbw` | 1.92 MHz | 1.5 MHz | 2.5 MHz | 2.4 MHz | 1.49 MHz |
+| `pole2` | 95.4 kHz | 90.8 kHz | 101 kHz | 101 kHz | 92.2 kHz |
+| `c_diff` | 3.07 pF | 3.03 pF | 3.13 pF | 3.01 pF | 3.09 pF |
+| `c_cm_p` | 298 fF | 301 fF | 316 fF | 332 fF | 372 fF |
+| `c_cm_n` | 314 fF | 317 fF | 332 fF | 348 fF | 388 fF |
+| `cm_ratio` | 38.1 ppm | 64.1 ppm | 65.4 ppm | 149 ppm | 280 ppm |
+| `white` | 41.5 nV/rtHz | 42.1 nV/rtHz | 41.3 nV/rtHz | 36.8 nV/rtHz | 47.3 nV/rtHz |
+| `flicker_corner` | 68.1 Hz | 60.6 Hz | 77.3 Hz | 78.5 Hz | 59.5 Hz |
+| `flicker_exponent` | 1.14 | 1.14 | 1.14 | 1.14 | 1.14 |
+| `offset` | -8.32 uV | 4.82 uV | -24.3 uV | 13.6 uV | -40.3 uV |
+| `out_low` | 0.022 V | 0.0173 V | 0.0311 V | 0.0175 V | 0.0359 V |
+| `out_high` | 1.17 V | 1.08 V | 1.26 V | 1.08 V | 1.06 V |
+| `out_knee` | 0.191 V | 0.22 V | 0.145 V | 0.223 V | 0.139 V |
+| `ibias` | 1 uA | 816 nA | 1.3 uA | 1.09 uA | 974 nA |
+| `r_pseudo_gp` | 1.55 Tohm | 2.11 Tohm | 263 Gohm | 2 Tohm | 252 Gohm |
+| `i_leak_gp` | 24.2 aA | 23 aA | 315 aA | 22.3 aA | 1.25 fA |
+| `r_input_settle_gp` | 17.8 Gohm | 29.4 Gohm | 8.44 Gohm | 35 Gohm | 9.62 Gohm |
+| `r_output_settle_gp` | 678 Gohm | 1.41 Tohm | 52.5 Gohm | 1.11 Tohm | 50 Gohm |
+| `r_pseudo_gn` | 7.67 Tohm | 7.37 Tohm | 52.7 Tohm | 6.08 Tohm | 11.8 Tohm |
+| `g_shunt_gn` | 514 fS | 338 fS | 3.78 pS | 443 fS | 3.89 pS |
+| `i_leak_gn` | 24.6 aA | 22.9 aA | 315 aA | 22 aA | 1.25 fA |
+| `r_input_settle_gn` | 17.8 Gohm | 29.4 Gohm | 8.44 Gohm | 35.2 Gohm | 9.62 Gohm |
+| `r_output_settle_gn` | 1.01 Tohm | 1.5 Tohm | 4.64 Tohm | 1.17 Tohm | 3.26 Tohm |
+| `ibias16` | 999 nA | 815 nA | 1.3 uA | 1.08 uA | 973 nA |
+| `trim_slope` | 1.58%/code | 1.59%/code | 1.57%/code | 1.6%/code | 1.55%/code |
+
+### 4.9 Control logic and flow
+
+The control logic is simulated as RTL in Icarus and timed as a routed netlist in OpenSTA at the flow's own slow and fast corners. No transistor corner applies to these rows.
+
+| Parameter | Condition | Min | Typ | Max | Limit | Bench | Status |
+|---|---|---|---|---|---|---|---|
+| Self-checking bench failures | n/a | 0 | 0 | 0 | at most 0 | `logic` | met |
+| Outputs unknown after reset in Icarus | n/a | 0 | 0 | 0 | at most 0 | `logic` | met |
+| Worst setup slack, slow and fast corners | n/a | 781 us | 781 us | 781 us | at least 0 ns | `flow` | met |
+| Worst hold slack, slow and fast corners | n/a | 79.1 ps | 79.1 ps | 79.1 ps | at least 0 ns | `flow` | met |
+| Routing and DRC violations | n/a | 0 | 0 | 0 | at most 0 | `flow` | met |
 
 ## 5. Restore and settle sequence
 
@@ -165,13 +218,13 @@ After `rst_n` is released, and after each `restore_req`, `cowbird_control` runs 
 
 The durations scale with the clock period. The channel's sequence was simulated at 1.024 kHz only. The logic itself has the following timing after placement and routing at the slow and fast corners with a 5% derate.
 
-| Figure | Value | Unit |
-|---|---|---|
-| Worst setup slack | 7.81e+05 | ns |
-| Worst hold slack | 0.0791 | ns |
-| Routing and DRC violations | 0 | |
-| Self-checking testbench failures | 0 | |
-| Outputs unknown after reset | 0 | |
+| Figure | Value |
+|---|---|
+| Worst setup slack | 781 us |
+| Worst hold slack | 79.1 ps |
+| Routing and DRC violations | 0 |
+| Self-checking testbench failures | 0 |
+| Outputs unknown after reset | 0 |
 
 ## 6. Layout
 
@@ -180,7 +233,7 @@ The OTA core is drawn in Magic (Figure 1) and signed off on its own with these r
 | Check | Status | Result |
 |---|---|---|
 | DRC | pass | no violation |
-| LVS | pass | 12 devices and 8 ports match; as the configuration's ports |
+| LVS | pass | 12 devices and 9 ports match; as the configuration's ports |
 | PEX | pass | 3292 fF and 0 resistors of wiring in build/signoff/cowbird_ota/netlists/cowbird_ota.spice |
 | SPEC | pass | 74.10972 dB (at least 71) at fs; 5 values from 74.11 to 78.459; tt, ss, ff, sf, fs |
 
@@ -192,21 +245,21 @@ Figure 1. OTA core layout, drawn by `layout/cowbird_ota.tcl`.
 
 ![Gain against frequency](gain.png)
 
-Figure 2. Gain against frequency at tt, ss, ff, sf, fs, `ac` bench, the sign-off run of 2026-12-25 19:10 UTC (`make check`, verdict OPEN).
+Figure 2. Gain against frequency at tt, ss, ff, sf, fs, `ac` bench, the sign-off run of 2026-12-26 00:59 UTC (`make check`, verdict OPEN).
 
 ![Input noise density](noise_density.png)
 
-Figure 3. Input-referred noise density from 0.5 to 250 Hz at tt, ss, ff, sf, fs, `noise` bench, the sign-off run of 2026-12-25 19:10 UTC (`make check`, verdict OPEN). It is the channel's `.noise` plus 4kT Re(Y) of each gate network through its transfer to the input.
+Figure 3. Input-referred noise density from 0.5 to 250 Hz at tt, ss, ff, sf, fs, `noise` bench, the sign-off run of 2026-12-26 00:59 UTC (`make check`, verdict OPEN). It is the channel's `.noise` plus 4kT Re(Y) of each gate network through its transfer to the input.
 
 ![ECG record on the model](ecg.png)
 
 Figure 4. Ten-second ECG-like record on the Verilog-A model, from `make ecg` (record in `runs/ecg_tt.txt`), which printed the following.
 
 ```
-gain_ratio = 0.98182
+gain_ratio = 0.98183
 gain_db = 39.841
-baseline_mv = 0.59792
-mains_input_uv = 39.887
+baseline_mv = 0.59977
+mains_input_uv = 39.886
 ```
 
 ## 8. Open items
@@ -217,10 +270,10 @@ The following rows and parts are not met or not built yet.
 |---|---|
 | `cowbird:spec:pseudo_r0_gp` | the gp network's own junctions return to vref by design: the switch's n+ drain and the p+ drain that the pseudo-resistor shares with the hold pfet sit in wells on vref, about 1.9 pS each at 70 C in parallel with the element, so r0_gp reads 249 Gohm at fs, 260 at ff, 1530 at tt and 1978 at sf against 2000 (met at ss only); the same element at gn, whose junctions see no voltage against out, meets both rows at every corner |
 | `cowbird:spec:pseudo_i250_gp` | for the same junctions, which conduct forward when gp is forced 0.25 V under vref (349 to 770 %); gp carries only the 50 mV common mode and electrode steps in use |
-| `cowbird:spec:input_settle_error` | 8.0 mV at fs against 5, 7.6 at sf and 6.9 at ff (met at tt and ss), after three recorded attempts (design notes, section 4); the lvt pfet half of the input settle element leaks more than its unit current at 70 C in a well on vref and feeds well leakage into its stack in a well on vdd, and cannot reach its unit current with 0.5 V of drive at sf |
-| `cowbird:spec:powerup_error` | judged with cowbird_control in the loop through d_cosim (cosim bench): 75 mV at tt and up to 179 mV at ff against 10, after three recorded attempts on the bench-driven record (design notes, section 4, best 26 to 102 mV with the schematic OTA); the gates leave input settle a few mV apart, and at 70 C their junctions to vref multiply any gate offset into the output through the weak output settle element |
-| `cowbird:spec:release_baseline` | 77 mV at tt and up to 188 mV at ff against 25, after three recorded attempts, for the same causes; no release clips the output (release_swing met, 96.9 % or more) |
-| `cowbird:spec:tau_input_settle` | 0.22 s at ff and 0.93 s at ss against 0.3 to 0.9 s, after three recorded attempts; the pfet mirror that copies pbias into the settle bias moves about three times across the corners |
-| `cowbird:spec:offset_mismatch` | 138 mV worst of 30 samples at tt against 25 (15 samples outside), after three recorded runs on successive networks (design notes, section 4, best 45 mV); the output settle element's two stacks come from separate single-unit mirrors, whose mismatch sets a DC current across Cf |
+| `cowbird:spec:input_settle_error` | 5.35 mV at sf against 5 (3.78 at ff, 4.04 at fs, met at tt, ss, ff and fs), after three attempts on earlier networks and three after a decomposition by measurement (design notes, section 4): 50 Hz common mode rectified by the input settle element's unequal nfet and pfet halves, and the pfet half's n-well leakage at 70 C; at sf the lvt pfet half cannot reach its current with the 0.5 V of drive that vref leaves it |
+| `cowbird:spec:powerup_error` | judged with cowbird_control in the loop through d_cosim (cosim bench): 12.5 mV at fs and 10.1 mV at ff against 10 (5.1 to 9.1 elsewhere); decomposed by measurement (design notes, section 4): about three quarters is set within 0.1 s of the loop closure by the 20 Hz signal present at that instant, and the gn network's junction current drifts the baseline once the signal weakens the output settle element; the input settle attempts moved it by under 1 mV, and the same sequence from PWL sources with the bench's timing reads 7.9 mV at fs; the five-event record reads 13.1 mV at tt for its power-up (runs/records.txt) |
+| `cowbird:spec:tau_input_settle` | 0.20 s at ff and 0.28 s at fs against 0.3 to 0.9 s (0.47 to 0.84 elsewhere), after three recorded attempts on earlier networks and the three input settle attempts of section 4 of the design notes, which traded ss (0.93 s before them) for fs; the pfet and nfet halves follow their replicas differently across the corners |
 | `stretch_noise` | the stretch noise row (4 uVrms, printed only) reads 5.18 uVrms at ff and 4.19 at fs with each gate network's 4kT Re(Y) counted; the switch diffusion and the shared p+ drain at each gate alone give about 3.8 pS at 70 C, and meeting it needs a restore that adds no diffusion at the gates |
-| `crossing_recovery` | at the five crossings (runs/crossings.txt) the power-up and release baselines read 82 to 190 mV on the bench-driven record and 81 to 184 mV with cowbird_control in the loop, the power-up offset bench 148 to 588 mV, the input settle time constant 1.01 s at x_ss_hi and the output settle time constant 1.82 s at x_ff_rh, for the causes of the recovery rows above; the replicas' pA bias nodes also take seconds to settle after a supply ramp at 0 C |
+| `crossing_recovery` | at the eight crossings of runs/crossings.txt (final network, no mismatch) the power-up with cowbird_control reads 10.1 to 13.0 mV at four of them against 10 (worst x_ff_cold_lo), the input settle time constant 1.03 s at x_ss_hi and 0.20 and 0.29 s at x_ff_lo and x_ff_rh, the output settle time constant 1.82 s at x_ff_rh and 0.142 s at x_ff_cold_lo, and the gp pseudo-resistor rows miss as at the corners; input_settle_error, release_baseline (at most 17.3 mV), release_step (at most 14.3 mV) and release_swing are met there, for the causes of the recovery rows above |
+| `offset_with_signal` | the power-up with the signal present over 30 mismatch samples at tt (make records, runs/records.txt) reads a baseline of up to 39.5 mV (sigma 13.0 mV) against the 25 mV of offset_mismatch, which CI judges at rest (at most 1.1 mV); the OTA's own offset, 118 times over (sigma 25 mV), explains part of it (correlation 0.52 with the baseline, 0.61 with the release step) and output settle removes about three quarters of that term in its second; no offset storage has been built (review finding E1) |
+| `front_end` | cowbird_lead, cowbird_rld and cowbird_afe with their benches and rows (architecture, section 5) are not built yet |

@@ -102,6 +102,59 @@ Attempt 1 failed because the hold mirror's lvt pfets pass 82 to 125 pA at fs and
 
 **Replica bias for the admittance.** The noise bench's replica network first took its `pbias` from the channel, and the shared node coupled the replica into the channel's operating point, which failed at ss and sf (gates 0.1 to 0.4 V off). The replica has its own bias core and a kit pfet diode in place of the OTA's reference, as the pseudo-resistor bench does, and a check fails the run when its `pbias` is more than 2 mV from the channel's. At 27 C and below, Re(Y) above 100 Hz moves by up to 40% with the operating point the solver lands on, within 0.3 mV; the band figure moves by at most 1.7%, because the gate term falls as 1/f squared.
 
+**The release step of `o1`.** The driver-off clamp first pulled the driver's gate `o1` to `vss`. At every release `o1` stepped from `vss` to its operating point (0.28 to 0.33 V), and about 160 fF of gate-drain overlap of the `o1`-side input pair coupled some 50 fC into `gp`, which put the output 257 mV off `vref` at the start of output settle at every corner (probes on the recovery and cosim decks). The clamp now holds `o1` on the first stage's diode node `dn`, a new port of `cowbird_ota` and `cowbird_output` and a pin of the OTA layout (LVS and extraction rerun, `signoff run signoff/cowbird_ota.toml` passes). The `release_step` row (mean of `out` less `vref` over the first 50 ms of output settle, at most 15 mV) guards it. On the recovery bench's release at the signal crest and mains trough the step reads 3.1 to 7.6 mV and the baseline 2.5 s after the release 4.6 to 10.5 mV (`signoff sim signoff/cowbird.toml recovery --corner tt,ss,ff,sf,fs`, final network).
+
+**The baseline is an integral of femtoamperes.** The baseline after output settle is the rectified current of the output settle element integrated on Cf, so it moves with the solver's accuracy. One release at tt read as follows (recovery bench, network before the input settle changes below).
+
+| Step cap | reltol | baseline_error_mv | release_step_mv | gp_error_mv | CPU s |
+|---|---|---|---|---|---|
+| 200 us | 1e-3 | 21.9 | 3.4 | 2.58 | 43 |
+| 100 us | 1e-3 | 16.1 | 2.6 | 2.65 | 73 |
+| 50 us | 1e-3 | 9.9 | 2.5 | 2.66 | 139 |
+| 20 us | 1e-3 | 7.3 | 3.1 | 2.67 | 336 |
+| 200 us | 1e-4 | 8.6 | 4.3 | 2.52 | 51 |
+| 100 us | 1e-4 | 12.7 | 4.3 | 2.57 | 79 |
+| 200 us | 3e-5 | 8.4 | 3.4 | 2.01 | 70 |
+| 200 us | 1e-5 | 8.0 | 3.9 | 2.05 | 86 |
+
+Gear integration, trtol 1 and xmu 0.5 at 200 us read 20.2, 18.9 and 21.9 mV. The release, power-up and cosim decks use a 200 us cap with reltol 1e-4. Their baselines are good to about 3 mV, so a figure within 3 mV of its limit is not decided by the bench. The earlier five-event record used 50 us and the default reltol, so its baselines were off by a few mV for this reason, and `make records` now runs it at 50 us with reltol 1e-4.
+
+**Gate error in input settle, decomposed.** `gp` from `vref` at the end of input settle was measured on the release deck with one source removed at a time (network before the input settle changes).
+
+| Case | fs (mV) | tt (mV) |
+|---|---|---|
+| signal and mains | 7.70 | 2.52 |
+| no mains | 1.70 | 0.36 |
+| no mains, no signal | 1.46 | 0.20 |
+
+The 50 Hz common mode makes most of it. The input settle element is odd only when its nfet and pfet halves carry the same current, and a DC sweep of each half in the input settle state (0 V probes in series with the halves, `gp` forced from 0.44 to 0.56 V) gave a pfet half 0.38 (sf) to 0.88 (tt) times the nfet half, which rectifies 50 mV of mains into a positive offset. At 70 C the pfet half also passes 170 fA of its n-well's junction leakage into the gate's path at zero voltage (fs and ff), the part left without signals. The gates leave input settle within 0.004 mV of each other over two signal periods, so the mean gate difference is not what moves the output.
+
+Three attempts were made on this row after the decomposition (recovery and settle benches, five corners). The three attempts on earlier networks are listed above.
+
+| Attempt | Change | gp_error_mv tt / ss / ff / sf / fs | tau_gp_s tt / ss / ff / sf / fs | Outcome |
+|---|---|---|---|---|
+| 4 | plain pfet mirror into the nfet half's replica, which leaked at 70 C as an lvt unit | 1.84 / 2.53 / 6.26 / 6.09 / 6.25 | 0.59 / 1.02 / 0.24 / 0.85 / 0.32 | better at every corner |
+| 5 | and 6 units instead of 8 in the pfet half's replica | 0.11 / 1.28 / 4.76 / 5.60 / 4.93 | 0.52 / 0.91 / 0.22 / 0.83 / 0.30 | |
+| 6 | and 5 units | 0.93 / 0.17 / 3.78 / 5.35 / 4.04 | 0.47 / 0.84 / 0.20 / 0.82 / 0.28 | kept |
+
+Attempt 6 leaves the row missed at sf alone, where the lvt pfet half cannot reach its current with the 0.5 V of drive that `vref` leaves it. The input settle time constant now misses at ff and fs (too fast) rather than at ff and ss.
+
+**Power-up error, decomposed.** The power-up with `cowbird_control` reads 12.5 mV at fs and 10.1 mV at ff against 10 (cosim bench, final network). The same sequence from PWL sources with the logic's timing (restore ends at 16.6 ms) gives the same figures within 0.2 mV, and the bench-driven timing (restore ending at 12 ms) gives 7.9 mV at fs, so the logic is not the cause, but the instant of the release is. Measured at fs with the logic's timing (mean of `out` less `vref`):
+
+| Case | First 0.1 s of output settle | End of output settle | Baseline |
+|---|---|---|---|
+| signal and mains | -12.0 | -12.8 | -12.5 |
+| no mains | -10.4 | -11.1 | -11.2 |
+| no signal | -5.6 | -3.3 | -2.9 |
+
+The 20 Hz signal present at the loop closure makes about three quarters of it, within the first 0.1 s. The replica gates referenced to `out` follow it within 0.4 mV through the closure (probes on `settle_gate_out` and `hold_gate_out`), so a lagging replica is not the cause. A DC sweep of `out` in output settle at fs gives the gn settle element 21.2 fA at -0.3 V and -18.9 fA at +0.3 V, and the whole gn network 1.3 fA at zero voltage from its junctions, which moves the output 6 mV a second once the signal has weakened the element. The input settle attempts did not lower this row at fs (12.6 mV before them, 11.9 after attempt 4 and 12.5 after attempt 6). The row stays open.
+
+**The offset term (E1).** The amplifier's own offset was read in each of 30 mismatch samples at tt from a unity-gain follower of the channel's bias, OTA and output stage, instanced in the channel's order so that each sample draws the same devices (`follower` deck): -0.445 to +0.449 mV, 118 times that is 25 mV sigma and 53 mV at most. The power-up with the signal present on the same samples (`powerup` deck, `make records`, runs/records.txt) reads a release step of 0.9 to 72 mV and a baseline of up to 39.5 mV (sigma 13.0 mV). The step follows 118 times the offset with a correlation of 0.61 (slope 0.73), the baseline with 0.52 (slope 0.27). Output settle therefore removes about three quarters of the offset term in its second with the signal present, and another mismatch term of similar size remains in the step. Without the signal the element keeps its full conductance, and the offset bench's 30 samples at rest read at most 1.1 mV. The signal-present run takes about 30 CPU-min, too long for CI, so it stays a record and its miss stays in `signoff/pending`.
+
+**The five-event record.** On the final network the record (`make records`, 50 us cap and reltol 1e-4, about 15 CPU-min a corner) reads the power-up at 3.7 to 13.1 mV (13.1 at tt, where the co-simulated power-up reads 9.1 mV), the release baselines after the crest and trough releases and the two electrode steps at 1.5 to 13.7 mV, the release steps at most 9.8 mV and `gp` at most 6.5 mV (sf). The power-up and the releases differ in the instant of the release, as the decomposition above found.
+
+**Operating points at 0 C away from the corners' supplies.** At ff with 1.1 V, and at tt and fs with 1.3 V, all at 0 C, the noise bench's operating point failed gmin and source stepping and fell back to a transient one with the gates 0.1 to 0.4 V under `vref`, while `ac` converged at the same points. Without the admittance replica it converges, and neither a nodeset, the KLU solver, more stepping nor a VCVS copy of `pbias` to the replica helped. A shunt of 1e-18 S on every node cures two of the points and 3e-18 S the third, but neither value serves all three. The noise bench therefore takes the op again with 1e-18, 3e-18 and then 1e-17 S only when the gates are off `vref`, and prints the shunt it used; the figures at the five corners do not move. Two of the window bench's 30 mismatch samples at fs, 1.3 V, 0 C failed the same way and are cured the same way.
+
 ## 5. OTA layout
 
 **Cc wider than the kit's MIM generator.** One `cap_mim_m3_1` of w = l = 44.6 came out 30 by 30 um with no error, because the kit's Magic generator draws at most 30 by 30 a unit. Cc is drawn as 2 by 2 units of 22.3 um, the same 1989 um2, and LVS merges the parallel units.
@@ -134,6 +187,8 @@ Attempt 1 failed because the hold mirror's lvt pfets pass 82 to 125 pA at fs and
 
 **Admittance fit at ss and on a flat admittance.** The fit's start value fell outside its bounds at ss, and it failed. The fit now clips its start and works on conductances and corner frequencies with bounded corners. On a flat Re(Y) (fs), a two-branch fit returned meaningless values (47 Mohm with 7.4 fF). The fit now takes the fewest branches that keep Re(Y) within 10%, and no branch is used at fs and ff.
 
+**The gate part compared the fit with its own data.** The model's gate elements were fitted to the noise bench's own Re(Y) of the same network, so the gate part of `model_noise` (43 to 89% of the noise power) agreed by construction, and a planted 15 pF on `gp` moved no fitted parameter. The gate elements now carry 4kT times the DC conductance of each network, read as DC slopes over 1 mV either side of `vref` at each gate and over 10 mV for the element between `gn` and `out` (bench/model_gate.sp), and the R-C branches are gone. The bench prints the amplifier and gate parts of the agreement beside `noise_error_pct`, against the transistor `.noise` plus 4kT Re(Y) at the network's AC admittance. The amplifier parts agree within 0.64% at every corner. The gate parts agree within 0.01% at ff and fs, where junctions set a flat Re(Y), and read 3.5 to 8.5% low at tt, ss and sf, where Re(Y) rises above its DC value inside the band (0.644 pS at DC against 0.791 pS at 10 Hz at tt). The planted circuit fault of the model is a fixed bias resistor segment drawn 136 um for 13.6 um: the trim row catches it at tt, and the fitted bias current, trim slope, white noise and GBW move with it.
+
 ## 7. Control logic
 
 **Request during restore.** The first self-checking bench expected restore to end a fixed number of edges after a request pulse. A request that covers one clock edge only ends restore two edges after it falls (synchroniser), and the bench now accepts edges 2 to 5 after the fall. A request that arrives in the last restore cycle can let input settle show for one or two cycles before restore returns. The datasheet states it. The case was simulated on the logic only, not on the channel.
@@ -164,3 +219,8 @@ Attempt 1 failed because the hold mirror's lvt pfets pass 82 to 125 pA at fs and
 
 **Make targets in a scratch folder.** The compiled logic became a prerequisite of the bench targets, which broke the make tests that run from an empty folder. Their scratch project now holds a stub source and a stand-in compiler, and the logic rule sits after `tb` and `trim` so that it is not the default goal.
 
+**A digital clock.** The analog clock restarted the step at each of its 5000 edges. The clock is now a `d_osc` feeding d_cosim directly, and the record costs about 55 CPU-s a corner at a 200 us cap (0.3 s records at tt: 78 CPU-s with the analog clock, 28 with the digital one at a 50 us cap). The post script counts the edges from the clock's period. At ff the first clock edge during the supply ramp met a rejected analog step, which d_cosim cannot take back ("time reversal in Icarus Shim VPI"). The host now starts the clock at 10.5 ms, after the ramp, as a host whose crystal starts with its supply would, so the logic enters reset at the first edge, 10.74 ms, and restore is probed 1 ms after it.
+
+## 10. Sign-off cost
+
+**A sign-off that missed its time on a slower machine.** The 13 s five-event recovery record and the co-simulated power-up took 28.5 and 24.2 CPU-min at tt on a slower machine, against 5.5 and 9 on this one, and the 30 offset samples 4 to 8 minutes each. The release bench is now one release from a restore operating point at the signal crest and mains trough (about 55 CPU-s), the power-up keeps the logic with a digital clock (about 55 CPU-s), the offset bench runs its 30 samples at rest with a 1 ms cap (about 17 CPU-s each), the pseudo-resistor sweeps take 5 mV steps with the same figures at every corner (about 22 CPU-s instead of 148), and the channel bench a 40 us cap, where THD and the mains products read as at 20 us. The five-event record and the signal-present mismatch run are `make records`. `make cost` runs every bench at every corner on its own and writes `runs/ci_cost.txt`.
