@@ -5,10 +5,9 @@ cowbird feedback network elements for the model fit
 * ------------------------------------------------------------------------
 
 .option gmin=1e-15
-* A shunt on every node helps the op settle the fA nodes inside the network.
-* Without it an earlier network failed Newton and gmin stepping at ss and
-* 0 C, and the op ended in a transient one. 1e-18 S a node moves the gate
-* conductances by under 0.1%.
+* A shunt of 1e-18 S on every node lets gmin stepping settle the fA nodes
+* inside the network at ss and 0 C, where the op can otherwise end in a
+* transient one. It moves the gate conductances by under 0.1%.
 .option gshunt=1e-18
 
 * ---------------------------------------------------------------- supplies, code 16

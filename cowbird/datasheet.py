@@ -719,7 +719,8 @@ def write(run_folder: Path, ota_folder: Path, doc: Path, ecg_record: Path) -> Pa
         STATES,
         "",
         "`rst_n` must stay low until `vdd`, `vref` and the bias have settled. The power-up "
-        "row was simulated with a supply ramp of 10 ms and `rst_n` released 1 ms after it. "
+        "row was simulated with a supply ramp of 10 ms, the clock started at 10.5 ms and "
+        "`rst_n` released at 11 ms. "
         "`rst_n` is asserted asynchronously and released on the clock through two flip-flops, "
         "so restore ends six rising clock edges after `rst_n` rises. `restore_req` must stay "
         "high for at least two clock periods. While it is high the channel stays in restore, "

@@ -214,7 +214,7 @@ After `rst_n` is released, and after each `restore_req`, `cowbird_control` runs 
 | Output settle | 0 | 0 | 0 | 1 | 1024 | 1.0 s |
 | Normal | 0 | 0 | 0 | 0 | until the next request | |
 
-`rst_n` must stay low until `vdd`, `vref` and the bias have settled. The power-up row was simulated with a supply ramp of 10 ms and `rst_n` released 1 ms after it. `rst_n` is asserted asynchronously and released on the clock through two flip-flops, so restore ends six rising clock edges after `rst_n` rises. `restore_req` must stay high for at least two clock periods. While it is high the channel stays in restore, and the sequence starts again when it falls. A request that arrives in the last restore cycle can let input settle show for one or two cycles before restore returns. That case was simulated on the logic only, not on the channel. `load` and `code_in` are sampled at the rising clock edge and must come from the clock's own domain on the host. A load in the first two clock edges after `rst_n` rises is ignored, because the trim register is still held in reset.
+`rst_n` must stay low until `vdd`, `vref` and the bias have settled. The power-up row was simulated with a supply ramp of 10 ms, the clock started at 10.5 ms and `rst_n` released at 11 ms. `rst_n` is asserted asynchronously and released on the clock through two flip-flops, so restore ends six rising clock edges after `rst_n` rises. `restore_req` must stay high for at least two clock periods. While it is high the channel stays in restore, and the sequence starts again when it falls. A request that arrives in the last restore cycle can let input settle show for one or two cycles before restore returns. That case was simulated on the logic only, not on the channel. `load` and `code_in` are sampled at the rising clock edge and must come from the clock's own domain on the host. A load in the first two clock edges after `rst_n` rises is ignored, because the trim register is still held in reset.
 
 The durations scale with the clock period. The channel's sequence was simulated at 1.024 kHz only. The logic itself has the following timing after placement and routing at the slow and fast corners with a 5% derate.
 
