@@ -12,7 +12,7 @@ VENV    := build/venv
 PYTHON  ?= python3
 
 BENCHES := ac noise loop startup cmrr psrr supply headroom channel window pseudores \
-           settle offset recovery cosim trim model logic flow
+           settle offset recovery cosim rld_loop rld_dc trim model logic flow
 
 AT      := $(if $(TEMP),--at temp=$(TEMP),)
 RUN     := $(CORNER)$(if $(TEMP),_$(TEMP)C,)
