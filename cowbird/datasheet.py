@@ -89,6 +89,12 @@ GROUPS = (
     ("Model",
      "The Verilog-A model is compared with the transistors at each corner.",
      ("model_noise",)),
+    ("Right-leg drive",
+     "The right-leg drive of the three-lead front end is judged alone, with the body model, its "
+     "electrodes and each lead's input as 20 pF, loop broken at `rl`.",
+     ("drive_unity_low", "drive_unity_high", "drive_phase_margin", "drive_attenuation",
+      "drive_attenuation_goal", "drive_rl_dc", "drive_short_vdd", "drive_short_vss",
+      "drive_supply")),
     ("Control logic and flow",
      "The control logic is simulated as RTL in Icarus and timed as a routed netlist in OpenSTA "
      "at the flow's own slow and fast corners. No transistor corner applies to these rows.",

@@ -287,7 +287,7 @@ Checked with no fault found: reset in each state and shorter than a clock period
 6. Third review: release errors, two leads and the right-leg drive
 ===================================================================
 
-The revision that names the three terms of the baseline after a release was reviewed by hand calculation (E1 to E4), and the landed channel was measured by a reader on scratch copies of the sign-off decks (K1 to K8). Each row below gives the finding, what was done and the bench, row or test that covers it. E2 to E4 concern the two-lead front end, which is not built yet.
+The revision that names the three terms of the baseline after a release was reviewed by hand calculation (E1 to E4), and the landed channel was measured by a reader on scratch copies of the sign-off decks (K1 to K8). Each row below gives the finding, what was done and the bench, row or test that covers it. E2 to E4 concern the two-lead front end, of which only the right-leg drive is built.
 
 .. list-table::
    :header-rows: 1
@@ -346,15 +346,15 @@ The revision that names the three terms of the baseline after a release was revi
    * - E2
      - The drive's lowest unity loop gain missed its 16 dB row.
      - serious
-     - Front end not built.
-     - ``signoff/pending`` (front-end rows).
+     - Unity loop gain held between 0.35 and 1 kHz, with the zero above it near 1.4 kHz and a buffer before ``rl`` (design notes, section 11); judged on the drive alone so far.
+     - Rows ``drive_unity_low``, ``drive_unity_high``, ``drive_phase_margin``, ``drive_attenuation`` (``rld_loop`` bench, every corner); fault ``drive_zero_resistor_left_out``.
    * - E3
      - A 300 mV step at one electrode moves the other lead's common mode for minutes.
      - serious
-     - Front end not built.
-     - ``signoff/pending`` (front-end rows).
+     - The drive returns its sense node and ``rl`` to ``vref`` through one bounded path of about 0.12 s. The step itself needs the two-lead front end, which is not built, and the path drifts with the mains swing.
+     - ``signoff/pending`` (``front_end``, ``drive_mains_drift``).
    * - E4
      - The front end with its logic was planned at tt only.
      - serious
-     - Front end not built; the channel's power-up with the logic runs at every corner.
+     - The two-lead front end is not built; the channel's power-up with the logic runs at every corner, and the drive's rows run at every corner.
      - Row ``powerup_error`` (``cosim`` bench, every corner).

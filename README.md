@@ -69,7 +69,7 @@ The channel is specified over these operating conditions.
 
 ## 2. Results
 
-The figures below come from `signoff run signoff/cowbird.toml` in `make check`, the sign-off run of 2026-12-26 00:59 UTC that the datasheet names, and `.ci/run` in a fresh clone of this tree reached the same verdict (corners tt, ss, ff, sf and fs; 30 mismatch samples at tt where a row says so). The OTA core is simulated from its extracted layout, and the bias, output stage and feedback network from their schematics with junction areas and estimated wire loads. The logic rows come from Icarus and from the OpenROAD flow at its slow and fast corners. The worst value over the corners is given, with the bench that measures it.
+The figures below come from `signoff run signoff/cowbird.toml` in `make check`, the sign-off run of 2026-12-26 01:57 UTC that the datasheet names, and `.ci/run` in a fresh clone of this tree reached the same verdict (corners tt, ss, ff, sf and fs; 30 mismatch samples at tt where a row says so). The OTA core is simulated from its extracted layout, and the bias, output stage and feedback network from their schematics with junction areas and estimated wire loads. The logic rows come from Icarus and from the OpenROAD flow at its slow and fast corners. The worst value over the corners is given, with the bench that measures it.
 
 | Row | Limit | Worst | Corner | Bench | Status |
 |---|---|---|---|---|---|
@@ -108,8 +108,14 @@ The figures below come from `signoff run signoff/cowbird.toml` in `make check`, 
 | OTA open-loop gain, extracted | at least 71 dB | 74.1 dB | fs | `ota_open` | met |
 | Noise, stretch | at most 4 uVrms | 5.18 uVrms | ff | `noise` | not met (printed only) |
 | PSRR at 50 Hz, stretch | at least 60 dB | 69.0 dB | sf | `psrr` | met |
+| Drive unity loop gain, every body and `rl` electrode case | 350 to 1000 Hz | 365 Hz and 916 Hz | fs, ff | `rld_loop` | met |
+| Drive loop phase margin, loop broken at `rl` | at least 45 deg | 47.2 deg | ff | `rld_loop` | met |
+| Drive common-mode attenuation at 50 Hz | at least 16 dB (goal 26 dB) | 21.3 dB | ss | `rld_loop` | met (goal met at ff only) |
+| `rl` from `vref` at DC | within 20 mV | -10.1 mV | ff | `rld_dc` | met |
+| Current in a short of `rl` to `vdd` or `vss` | at most 10 uA | 1.34 uA | ss | `rld_dc` | met |
+| Drive supply current, its 0.1 uA bias included | at most 0.5 uA | 0.446 uA | ff | `rld_dc` | met |
 
-Every row that is not met is listed with its reason in `signoff/pending`, and the design notes record the attempts and the measured decomposition behind each recovery row. With the signal present the power-up offset over 30 mismatch samples reads up to 39.5 mV (`make records`, `runs/records.txt`), which `signoff/pending` also lists. The datasheet, `doc/datasheet.md`, gives every row with its minimum, typical and maximum over the corners.
+The right-leg drive (`cowbird_rld`) of the three-lead front end is judged alone, with the body model, its electrodes and each lead's input as 20 pF. The leads, the bias cell's extra sinks and the top `cowbird_afe` are not built yet. Every row that is not met is listed with its reason in `signoff/pending`, and the design notes record the attempts and the measured decomposition behind each recovery row. With the signal present the power-up offset over 30 mismatch samples reads up to 39.5 mV (`make records`, `runs/records.txt`), which `signoff/pending` also lists. The datasheet, `doc/datasheet.md`, gives every row with its minimum, typical and maximum over the corners.
 
 ## 3. Use
 

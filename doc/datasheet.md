@@ -2,7 +2,7 @@
 
 <!-- Written by make datasheet (cowbird/datasheet.py) from a sign-off run. Edit the generator, not this file. -->
 
-Every figure and plot below comes from the sign-off run of 2026-12-26 00:59 UTC (`make check`, verdict OPEN), unless its caption names another run.
+Every figure and plot below comes from the sign-off run of 2026-12-26 01:57 UTC (`make check`, verdict OPEN), unless its caption names another run.
 
 ## 1. Description
 
@@ -49,7 +49,7 @@ The channel is specified from 1.1 to 1.3 V and from 0 to 70 C, with `vref` at 0.
 
 ## 4. Electrical characteristics
 
-The tables below give every row of the specification and of the project, grouped by function. Min and Max are taken over the corners or mismatch samples in the Condition column, and Typ is the value at tt (the median where tt was run under several conditions or samples). Every bench that holds the OTA core simulates it from its extracted layout, and the bias, the output stage and the feedback network from their schematics. The status of a binding row is the run's own judgement. A row marked open is not met and is listed in section 8, and a stretch row is printed but gates nothing.
+The tables below give every row of the specification and of the project, grouped by function. Min and Max are taken over the corners or mismatch samples in the Condition column, and Typ is the value at tt (the median where tt was run under several conditions or samples). Every bench that holds the OTA core simulates it from its extracted layout, and the bias, the output stage, the feedback network and `cowbird_rld` from their schematics. The status of a binding row is the run's own judgement. A row marked open is not met and is listed in section 8, and a stretch row is printed but gates nothing.
 
 ### 4.1 Gain and bandwidth
 
@@ -191,7 +191,23 @@ The model takes these parameters from block simulations at each corner of the sa
 | `ibias16` | 999 nA | 815 nA | 1.3 uA | 1.08 uA | 973 nA |
 | `trim_slope` | 1.58%/code | 1.59%/code | 1.57%/code | 1.6%/code | 1.55%/code |
 
-### 4.9 Control logic and flow
+### 4.9 Right-leg drive
+
+The right-leg drive of the three-lead front end is judged alone, with the body model, its electrodes and each lead's input as 20 pF, loop broken at `rl`.
+
+| Parameter | Condition | Min | Typ | Max | Limit | Bench | Status |
+|---|---|---|---|---|---|---|---|
+| Drive unity loop gain, lowest over the body and rl electrode cases, loop broken at rl | all corners | 365 Hz | 415 Hz | 451 Hz | at least 350 Hz | `rld_loop` | met |
+| Drive unity loop gain, highest over the body and rl electrode cases | all corners | 600 Hz | 754 Hz | 916 Hz | at most 1 kHz | `rld_loop` | met |
+| Drive loop phase margin, every body and rl electrode case, the resistive one included | all corners | 47.2 deg | 48.9 deg | 57.3 deg | at least 45 deg | `rld_loop` | met |
+| Common-mode attenuation at 50 Hz against rl tied to vref through its electrode | all corners | 21.32 dB | 24.02 dB | 26.03 dB | at least 16 dB | `rld_loop` | met |
+| Common-mode attenuation at 50 Hz, goal | all corners | 21.32 dB | 24.02 dB | 26.03 dB | at least 26 dB | `rld_loop` | not met (stretch) |
+| rl from vref at DC in the normal state | all corners | -10.1 mV | -2.2 mV | -1.44 mV | -20 to 20 mV | `rld_dc` | met |
+| Current into rl shorted to vdd | all corners | 975 nA | 1.15 uA | 1.34 uA | at most 10 uA | `rld_dc` | met |
+| Current out of rl shorted to vss | all corners | 304 nA | 306 nA | 308 nA | at most 10 uA | `rld_dc` | met |
+| Supply current of the drive, its 0.1 uA bias included | all corners | 435 nA | 440 nA | 446 nA | at most 500 nA | `rld_dc` | met |
+
+### 4.10 Control logic and flow
 
 The control logic is simulated as RTL in Icarus and timed as a routed netlist in OpenSTA at the flow's own slow and fast corners. No transistor corner applies to these rows.
 
@@ -245,11 +261,11 @@ Figure 1. OTA core layout, drawn by `layout/cowbird_ota.tcl`.
 
 ![Gain against frequency](gain.png)
 
-Figure 2. Gain against frequency at tt, ss, ff, sf, fs, `ac` bench, the sign-off run of 2026-12-26 00:59 UTC (`make check`, verdict OPEN).
+Figure 2. Gain against frequency at tt, ss, ff, sf, fs, `ac` bench, the sign-off run of 2026-12-26 01:57 UTC (`make check`, verdict OPEN).
 
 ![Input noise density](noise_density.png)
 
-Figure 3. Input-referred noise density from 0.5 to 250 Hz at tt, ss, ff, sf, fs, `noise` bench, the sign-off run of 2026-12-26 00:59 UTC (`make check`, verdict OPEN). It is the channel's `.noise` plus 4kT Re(Y) of each gate network through its transfer to the input.
+Figure 3. Input-referred noise density from 0.5 to 250 Hz at tt, ss, ff, sf, fs, `noise` bench, the sign-off run of 2026-12-26 01:57 UTC (`make check`, verdict OPEN). It is the channel's `.noise` plus 4kT Re(Y) of each gate network through its transfer to the input.
 
 ![ECG record on the model](ecg.png)
 
@@ -276,4 +292,6 @@ The following rows and parts are not met or not built yet.
 | `stretch_noise` | the stretch noise row (4 uVrms, printed only) reads 5.18 uVrms at ff and 4.19 at fs with each gate network's 4kT Re(Y) counted; the switch diffusion and the shared p+ drain at each gate alone give about 3.8 pS at 70 C, and meeting it needs a restore that adds no diffusion at the gates |
 | `crossing_recovery` | at the eight crossings of runs/crossings.txt (final network, no mismatch) the power-up with cowbird_control reads 10.1 to 13.0 mV at four of them against 10 (worst x_ff_cold_lo), the input settle time constant 1.03 s at x_ss_hi and 0.20 and 0.29 s at x_ff_lo and x_ff_rh, the output settle time constant 1.82 s at x_ff_rh and 0.142 s at x_ff_cold_lo, and the gp pseudo-resistor rows miss as at the corners; input_settle_error, release_baseline (at most 17.3 mV), release_step (at most 14.3 mV) and release_swing are met there, for the causes of the recovery rows above |
 | `offset_with_signal` | the power-up with the signal present over 30 mismatch samples at tt (make records, runs/records.txt) reads a baseline of up to 39.5 mV (sigma 13.0 mV) against the 25 mV of offset_mismatch, which CI judges at rest (at most 1.1 mV); the OTA's own offset, 118 times over (sigma 25 mV), explains part of it (correlation 0.52 with the baseline, 0.61 with the release step) and output settle removes about three quarters of that term in its second; no offset storage has been built (review finding E1) |
-| `front_end` | cowbird_lead, cowbird_rld and cowbird_afe with their benches and rows (architecture, section 5) are not built yet |
+| `front_end` | the three-lead front end of the architecture (section 5) is built only in part: the right-leg drive cowbird_rld is built and judged alone (drive_* rows, with each lead's input as 20 pF); cowbird_lead, the bias cell's second 1.0 uA sink and the drive's 0.1 uA sink, the top cowbird_afe and the rows judged on it (gain of each lead, crosstalk, the 14 uA supply, common-mode attenuation and drive margin with the leads in place, rl DC level, the 300 mV electrode step, rl shorts and the power-up of both leads) are not built yet |
+| `stretch_drive_attenuation` | the drive's common-mode attenuation goal (26 dB, printed only) reads 21.3 to 26.0 dB at the five corners (met at ff alone); the loop gain at 50 Hz is 21 to 26 dB, and the drive's output resistance through the 51 kOhm electrode takes the rest |
+| `drive_mains_drift` | with 230 Vrms of mains through 2 pF and the resistive 1 MOhm rl electrode, rl drifts low by about 32 mV in 0.6 s at tt and was still moving, because the drive's bounded return path pumps charge with the mains swing on rl (a scratch transient at tt, not a bench; a linear return of the same resistance shows no drift); the leads' common-mode window is 50 mV, so the return path needs a servo that does not see the mains before the front end is built |

@@ -224,3 +224,17 @@ The 20 Hz signal present at the loop closure makes about three quarters of it, w
 ## 10. Sign-off cost
 
 **A sign-off that missed its time on a slower machine.** The 13 s five-event recovery record and the co-simulated power-up took 28.5 and 24.2 CPU-min at tt on a slower machine, against 5.5 and 9 on this one, and the 30 offset samples 4 to 8 minutes each. The release bench is now one release from a restore operating point at the signal crest and mains trough (about 55 CPU-s), the power-up keeps the logic with a digital clock (about 55 CPU-s), the offset bench runs its 30 samples at rest with a 1 ms cap (about 17 CPU-s each), the pseudo-resistor sweeps take 5 mV steps with the same figures at every corner (about 22 CPU-s instead of 148), and the channel bench a 40 us cap, where THD and the mains products read as at 20 us. The five-event record and the signal-present mismatch run are `make records`. `make cost` runs every bench at every corner on its own and writes `runs/ci_cost.txt`.
+
+## 11. Right-leg drive
+
+The drive senses the electrodes' common mode through three 0.4 pF capacitors into an integrator (an lvt PMOS pair on a 1.8 nA tail charging 5.4 pF to `vref` through a zero resistor of three subthreshold nfet units, about 21 Mohm), followed by a unity buffer and a class-A output stage whose source is driven through 2 pF as well. It draws about 0.44 uA with its 0.1 uA bias. Its rows are judged on the drive alone with the body model, its electrodes and each lead's input as 20 pF (`rld_loop` and `rld_dc` benches, about 5 CPU-s a corner). On that bench the unity loop gain lies between 365 and 916 Hz, the phase margin is at least 47 degrees, the 50 Hz attenuation 21.3 to 26.0 dB, `rl` within 10.1 mV of `vref`, a short of `rl` draws at most 1.34 uA and the supply 0.446 uA (`signoff sim signoff/cowbird.toml rld_loop rld_dc --corner tt,ss,ff,sf,fs`). The planted fault wires the integrating capacitor past the zero resistor, and the phase margin falls to 30 to 39 degrees.
+
+**A zero near 300 Hz cannot keep the wet loop's crossing under 1 kHz.** With the zero below the unity frequency the loop gain through the 51 kOhm electrode flattens near the ratio of the two, above 1, so it crossed unity at 1.2 to 2.4 kHz with the zero near 770 Hz. The resistive 1 Mohm electrode with 400 pF of body puts a pole near 344 Hz, so without a zero its margin stays over 45 degrees only when it crosses under 344 Hz, below the 350 Hz floor. The zero sits near 1.4 kHz, above the unity frequency, which still adds about 20 degrees at the resistive case's crossing.
+
+**The drive's output resistance gave away the attenuation.** With the integrating capacitor around the output stage, the output resistance was 1/gm, about 110 kOhm, and against the 51 kOhm electrode the attenuation fell to 13 to 15 dB while the loop gain at 50 Hz was about 30. A follower between the integrator and `rl` brings the output resistance to a few kOhm at 50 Hz, and the integrating capacitor goes to `vref`.
+
+**Separate returns to vref made the integrator lossy.** Paths of about 0.1 s from both the sense node and the output to `vref` leave the integrator a DC gain near 375, which multiplies any offset into `rl` (50 uV would exceed 20 mV). One bounded path from the sense node to `rl` returns both nodes, and the DC error is the pair's offset; it leaves a well-damped resonance near 30 Hz.
+
+**Nanoampere copies moved with the corner.** Copied straight from the wide bias diode, the nA copies moved by two times between ss and ff. They come from a second diode of eight 0.55/20 units, the unit of the copies.
+
+**The return path drifts with the mains swing.** In a scratch transient at tt with 230 Vrms through 2 pF and the resistive electrode, `rl` swung plus and minus 200 mV and its mean drifted low by 32 mV in 0.6 s, still moving, because the bounded return stacks rectify the swing on `rl`. A linear 120 Gohm return showed no drift. This stands in `signoff/pending` for the front end.
