@@ -3,6 +3,15 @@
 * Constant-gm bias with five-bit trim
 * ------------------------------------------------------------------------
 
+* ------------------------------------------------------------ trim unit row
+* four trim units in series
+.subckt cowbird_bias_trim4 top bottom sub
+XR1     top   r1    sub   sky130_fd_pr__res_high_po  w=1.41 l=3.5
+XR2     r1    r2    sub   sky130_fd_pr__res_high_po  w=1.41 l=3.5
+XR3     r2    r3    sub   sky130_fd_pr__res_high_po  w=1.41 l=3.5
+XR4     r3    bottom sub  sky130_fd_pr__res_high_po  w=1.41 l=3.5
+.ends cowbird_bias_trim4
+
 .subckt cowbird_bias vdd vss code0 code1 code2 code3 code4 ibias
 
 * ------------------------------------------------------------ PMOS mirror
@@ -68,38 +77,15 @@ XRF8    f7    b4    vss   sky130_fd_pr__res_high_po  w=0.69 l=13.6
 * bottom of the string, so every switch has the full code level as gate drive.
 
 * bit 4, 16 units
-XRB4A   b4    b4a   vss   sky130_fd_pr__res_high_po  w=1.41 l=3.5
-XRB4B   b4a   b4b   vss   sky130_fd_pr__res_high_po  w=1.41 l=3.5
-XRB4C   b4b   b4c   vss   sky130_fd_pr__res_high_po  w=1.41 l=3.5
-XRB4D   b4c   b4d   vss   sky130_fd_pr__res_high_po  w=1.41 l=3.5
-XRB4E   b4d   b4e   vss   sky130_fd_pr__res_high_po  w=1.41 l=3.5
-XRB4F   b4e   b4f   vss   sky130_fd_pr__res_high_po  w=1.41 l=3.5
-XRB4G   b4f   b4g   vss   sky130_fd_pr__res_high_po  w=1.41 l=3.5
-XRB4H   b4g   b4h   vss   sky130_fd_pr__res_high_po  w=1.41 l=3.5
-XRB4I   b4h   b4i   vss   sky130_fd_pr__res_high_po  w=1.41 l=3.5
-XRB4J   b4i   b4j   vss   sky130_fd_pr__res_high_po  w=1.41 l=3.5
-XRB4K   b4j   b4k   vss   sky130_fd_pr__res_high_po  w=1.41 l=3.5
-XRB4L   b4k   b4l   vss   sky130_fd_pr__res_high_po  w=1.41 l=3.5
-XRB4M   b4l   b4m   vss   sky130_fd_pr__res_high_po  w=1.41 l=3.5
-XRB4N   b4m   b4n   vss   sky130_fd_pr__res_high_po  w=1.41 l=3.5
-XRB4O   b4n   b4o   vss   sky130_fd_pr__res_high_po  w=1.41 l=3.5
-XRB4P   b4o   b3    vss   sky130_fd_pr__res_high_po  w=1.41 l=3.5
-
+XRB4A   b4    b4a   vss   cowbird_bias_trim4
+XRB4B   b4a   b4b   vss   cowbird_bias_trim4
+XRB4C   b4b   b4c   vss   cowbird_bias_trim4
+XRB4D   b4c   b3    vss   cowbird_bias_trim4
 * bit 3, 8 units
-XRB3A   b3    b3a   vss   sky130_fd_pr__res_high_po  w=1.41 l=3.5
-XRB3B   b3a   b3b   vss   sky130_fd_pr__res_high_po  w=1.41 l=3.5
-XRB3C   b3b   b3c   vss   sky130_fd_pr__res_high_po  w=1.41 l=3.5
-XRB3D   b3c   b3d   vss   sky130_fd_pr__res_high_po  w=1.41 l=3.5
-XRB3E   b3d   b3e   vss   sky130_fd_pr__res_high_po  w=1.41 l=3.5
-XRB3F   b3e   b3f   vss   sky130_fd_pr__res_high_po  w=1.41 l=3.5
-XRB3G   b3f   b3g   vss   sky130_fd_pr__res_high_po  w=1.41 l=3.5
-XRB3H   b3g   b2    vss   sky130_fd_pr__res_high_po  w=1.41 l=3.5
-
+XRB3A   b3    b3a   vss   cowbird_bias_trim4
+XRB3B   b3a   b2    vss   cowbird_bias_trim4
 * bit 2, 4 units
-XRB2A   b2    b2a   vss   sky130_fd_pr__res_high_po  w=1.41 l=3.5
-XRB2B   b2a   b2b   vss   sky130_fd_pr__res_high_po  w=1.41 l=3.5
-XRB2C   b2b   b2c   vss   sky130_fd_pr__res_high_po  w=1.41 l=3.5
-XRB2D   b2c   b1    vss   sky130_fd_pr__res_high_po  w=1.41 l=3.5
+XRB2A   b2    b1    vss   cowbird_bias_trim4
 
 * bit 1, 2 units
 XRB1A   b1    b1a   vss   sky130_fd_pr__res_high_po  w=1.41 l=3.5

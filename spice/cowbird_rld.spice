@@ -4,28 +4,30 @@
 * ------------------------------------------------------------------------
 
 * ---------------------------------------------------------------- unit stacks
-* eight lvt pfet units in series, one gate, one well
-.subckt cowbird_rld_stack8p d s g w
+* four 0.55/20 units in series on one gate and one well
+.subckt cowbird_rld_stack4p d s g w
 xu1   d    g n1   w sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xu2   n1   g n2   w sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xu3   n2   g n3   w sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
-xu4   n3   g n4   w sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
-xu5   n4   g n5   w sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
-xu6   n5   g n6   w sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
-xu7   n6   g n7   w sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
-xu8   n7   g s    w sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
-.ends cowbird_rld_stack8p
+xu4   n3   g s    w sky130_fd_pr__pfet_01v8_lvt w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+.ends cowbird_rld_stack4p
 
-* eight nfet units in series
-.subckt cowbird_rld_stack8n d s g b
+.subckt cowbird_rld_stack4n d s g b
 xu1   d    g n1   b sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xu2   n1   g n2   b sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xu3   n2   g n3   b sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
-xu4   n3   g n4   b sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
-xu5   n4   g n5   b sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
-xu6   n5   g n6   b sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
-xu7   n6   g n7   b sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
-xu8   n7   g s    b sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xu4   n3   g s    b sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+.ends cowbird_rld_stack4n
+
+* eight units, two stacks of four
+.subckt cowbird_rld_stack8p d s g w
+xa    d    mid  g w cowbird_rld_stack4p
+xb    mid  s    g w cowbird_rld_stack4p
+.ends cowbird_rld_stack8p
+
+.subckt cowbird_rld_stack8n d s g b
+xa    d    mid  g b cowbird_rld_stack4n
+xb    mid  s    g b cowbird_rld_stack4n
 .ends cowbird_rld_stack8n
 
 * ---------------------------------------------------------------- drive
