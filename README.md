@@ -69,7 +69,7 @@ The channel is specified over these operating conditions.
 
 ## 2. Results
 
-The figures below come from `signoff run signoff/cowbird.toml` in `make check`, the sign-off run of 2026-12-26 01:57 UTC that the datasheet names, and `.ci/run` in a fresh clone of this tree reached the same verdict (corners tt, ss, ff, sf and fs; 30 mismatch samples at tt where a row says so). The OTA core is simulated from its extracted layout, and the bias, output stage and feedback network from their schematics with junction areas and estimated wire loads. The logic rows come from Icarus and from the OpenROAD flow at its slow and fast corners. The worst value over the corners is given, with the bench that measures it.
+The figures below come from `signoff run signoff/cowbird.toml` in `make check`, the sign-off run of 2026-12-26 02:20 UTC that the datasheet names, and `.ci/run` in a fresh clone of this tree reached the same verdict (corners tt, ss, ff, sf and fs; 30 mismatch samples at tt where a row says so). The OTA core is simulated from its extracted layout, and the bias, output stage and feedback network from their schematics with junction areas and estimated wire loads. The logic rows come from Icarus and from the OpenROAD flow at its slow and fast corners. The worst value over the corners is given, with the bench that measures it.
 
 | Row | Limit | Worst | Corner | Bench | Status |
 |---|---|---|---|---|---|
@@ -128,7 +128,7 @@ make check                   # short tests, signoff run on each configuration, a
 
 `make trim CORNER=ff` runs the trim search at 27 C and records the untrimmed and trimmed current in `runs/`. `make layout` draws the OTA core and signs it off (DRC, LVS, extraction, its open-loop row and its planted fault), and `make pex` runs the benches on the extracted core. `make test` runs the short tests alone. `make flow` takes `cowbird_control` through the OpenROAD flow and prints its slack and violations.
 
-`make records` runs what is too long for CI and writes `runs/records.txt`: the five-event recovery record at every corner (power-up, releases at the signal crest and at the mains trough, and 300 mV electrode steps of both signs), the power-up with the signal present over 30 mismatch samples at tt, and the amplifier's own offset in the same samples. `make cost` runs every bench at every corner on its own and writes the CPU time of each to `runs/ci_cost.txt`. Each sign-off run must stay under 4 CPU-min there and the whole sign-off under 60 CPU-min, so that a machine five times slower stays inside the sign-off's 30 minutes a run. On the 8-core machine of the last record, `.ci/run` in a fresh clone with an empty HOME took 6 min 21 s and 35.7 CPU-min in all (2026-12-26).
+`make records` runs what is too long for CI and writes `runs/records.txt`: the five-event recovery record at every corner (power-up, releases at the signal crest and at the mains trough, and 300 mV electrode steps of both signs), the power-up with the signal present over 30 mismatch samples at tt, and the amplifier's own offset in the same samples. `make cost` runs every bench at every corner on its own and writes the CPU time of each to `runs/ci_cost.txt`. Each sign-off run must stay under 4 CPU-min there and the whole sign-off under 60 CPU-min, so that a machine five times slower stays inside the sign-off's 30 minutes a run. On the 8-core machine of the last record, `.ci/run` in a fresh clone with an empty HOME took 6 min 35 s and 34.7 CPU-min in all (2026-12-26).
 
 The recovery rows run as follows.
 
