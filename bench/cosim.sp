@@ -94,9 +94,9 @@ set xtrtol=7
 * Restore ends 6 cycles after the release, at 16.6 ms, so output settle
 * ends near 2.517 s. One signal period follows it. The step is capped at
 * 200 us, 100 points a mains period.
-save out vref xch.gp xch.gn restore_gp restore_gn settle_gp settle_gn rst_n
+save out vref xch.xlead.gp xch.xlead.gn restore_gp restore_gn settle_gp settle_gn rst_n
 tran 200u 2.57 0 200u uic
-write cosim.raw v(out) v(vref) v(xch.gp) v(xch.gn) v(restore_gp) v(restore_gn) v(settle_gp) v(settle_gn) v(rst_n)
+write cosim.raw v(out) v(vref) v(xch.xlead.gp) v(xch.xlead.gn) v(restore_gp) v(restore_gn) v(settle_gp) v(settle_gn) v(rst_n)
 .endc
 
 .end

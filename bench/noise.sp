@@ -52,8 +52,8 @@ cload  out   0     10p
 * goes to vrefs, an AC ground.
 *
 * The copy takes its pbias from its own bias core and a kit pfet diode of
-* the OTA reference's size, within 1 mV of xch.pbias at every corner. Tied
-* to xch.pbias, it stalls the op at ss and sf, where every DC method fails
+* the OTA reference's size, within 1 mV of xch.xlead.pbias at every corner. Tied
+* to xch.xlead.pbias, it stalls the op at ss and sf, where every DC method fails
 * and the gates settle 0.1 to 0.4 V off vref.
 *
 * At 27 C and below, Re(Y) above 100 Hz moves by up to 40% with the
@@ -75,14 +75,14 @@ xyref  ypbias ypbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=8
 + ad=46.4 as=46.4 pd=320.6 ps=320.6
 
 * ---------------------------------------------------------------- gate current injection
-iigp   0      xch.gp dc 0 ac 0
-iign   0      xch.gn dc 0 ac 0
+iigp   0      xch.xlead.gp dc 0 ac 0
+iign   0      xch.xlead.gn dc 0 ac 0
 
 .control
 set num_threads=1
 op
-let gp_mv = 1e3*(v(xch.gp) - v(vref))
-let gn_mv = 1e3*(v(xch.gn) - v(vref))
+let gp_mv = 1e3*(v(xch.xlead.gp) - v(vref))
+let gn_mv = 1e3*(v(xch.xlead.gn) - v(vref))
 
 * At 0 C away from the corners' supplies (ff at 1.1 V, tt and fs at 1.3 V)
 * the replica's fA nodes defeat gmin and source stepping, and the op falls
@@ -95,12 +95,12 @@ foreach trial 1e-18 3e-18 1e-17
     option gshunt=$trial
     set shunt = $trial
     op
-    let gp_mv = 1e3*(v(xch.gp) - v(vref))
-    let gn_mv = 1e3*(v(xch.gn) - v(vref))
+    let gp_mv = 1e3*(v(xch.xlead.gp) - v(vref))
+    let gn_mv = 1e3*(v(xch.xlead.gn) - v(vref))
   end
 end
 let ibias_op = 1e6*@m.xch.xbias.xn3u.msky130_fd_pr__nfet_01v8_lvt[id]
-echo "op check: ibias uA $&ibias_op gn-gp $&v(xch.gn) $&v(xch.gp) out vref $&v(out) $&v(vref) pbias $&v(xch.pbias) node shunt $shunt S"
+echo "op check: ibias uA $&ibias_op gn-gp $&v(xch.xlead.gn) $&v(xch.xlead.gp) out vref $&v(out) $&v(vref) pbias $&v(xch.xlead.pbias) node shunt $shunt S"
 
 * gates on vref
 echo "gate check: gp $&gp_mv mV gn $&gn_mv mV from vref"
@@ -110,7 +110,7 @@ if abs(gp_mv) > 2 or abs(gn_mv) > 2
 end
 
 * replica bias on the channel's
-let replica_mv = 1e3*(v(ypbias) - v(xch.pbias))
+let replica_mv = 1e3*(v(ypbias) - v(xch.xlead.pbias))
 echo "replica check: pbias $&replica_mv mV from the channel's"
 if abs(replica_mv) > 2
   echo "replica check failed: the replica's pbias is more than 2 mV from the channel's, so no figure is printed"

@@ -52,9 +52,9 @@ vcmn   cmn   0     dc 0 sin(0 50m 50)
 set num_threads=1
 
 * The step is capped at 200 us, 100 points a mains period.
-save out vref xch.gp xch.gn restore_gp restore_gn settle_gp settle_gn
+save out vref xch.xlead.gp xch.xlead.gn restore_gp restore_gn settle_gp settle_gn
 tran 200u 2.57 0 200u uic
-write record.raw v(out) v(vref) v(xch.gp) v(xch.gn) v(restore_gp) v(restore_gn) v(settle_gp) v(settle_gn)
+write record.raw v(out) v(vref) v(xch.xlead.gp) v(xch.xlead.gn) v(restore_gp) v(restore_gn) v(settle_gp) v(settle_gn)
 .endc
 
 .end

@@ -42,21 +42,21 @@ vcmn   cmn   0     dc 0 sin(0 50m 50 0 0 199.6875)
 
 .control
 set num_threads=1
-save out vref xch.gp xch.gn restore_gp restore_gn settle_gp settle_gn
+save out vref xch.xlead.gp xch.xlead.gn restore_gp restore_gn settle_gp settle_gn
 
 * Restore holds gp, gn and out on vref. At sf every DC method fails and
 * ngspice takes a transient op with the gates 8 mV off, which restore
 * removes to under 0.002 mV in its first millisecond.
 op
 let ibias_op = 1e6*@m.xch.xbias.xn3u.msky130_fd_pr__nfet_01v8_lvt[id]
-let gp_mv = 1e3*(v(xch.gp) - v(vref))
-let gn_mv = 1e3*(v(xch.gn) - v(vref))
+let gp_mv = 1e3*(v(xch.xlead.gp) - v(vref))
+let gn_mv = 1e3*(v(xch.xlead.gn) - v(vref))
 let out_mv = 1e3*(v(out) - v(vref))
 echo "op check: ibias uA $&ibias_op, from vref gp $&gp_mv mV gn $&gn_mv mV out $&out_mv mV"
 
 * The step is capped at 200 us, 100 points a mains period.
 tran 200u 2.56 0 200u
-write recovery.raw v(out) v(vref) v(xch.gp) v(xch.gn) v(restore_gp) v(restore_gn) v(settle_gp) v(settle_gn)
+write recovery.raw v(out) v(vref) v(xch.xlead.gp) v(xch.xlead.gn) v(restore_gp) v(restore_gn) v(settle_gp) v(settle_gn)
 .endc
 
 .end

@@ -76,9 +76,9 @@ set num_threads=1
 * costs minutes rather than tens of minutes a corner.
 * Only the vectors the figures need are kept, to hold the memory of a
 * multi-second record to tens of MB.
-save out vref xch.gp xch.gn restore_gp restore_gn settle_gp settle_gn
+save out vref xch.xlead.gp xch.xlead.gn restore_gp restore_gn settle_gp settle_gn
 tran 50u 13.25 0 50u uic
-write record.raw v(out) v(vref) v(xch.gp) v(xch.gn) v(restore_gp) v(restore_gn) v(settle_gp) v(settle_gn)
+write record.raw v(out) v(vref) v(xch.xlead.gp) v(xch.xlead.gn) v(restore_gp) v(restore_gn) v(settle_gp) v(settle_gn)
 .endc
 
 .end

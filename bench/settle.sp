@@ -30,9 +30,9 @@ set num_threads=1
 
 * input settle: gp high-pass through its settle element, out held
 op
-echo "op check: input settle gp $&v(xch.gp) gn $&v(xch.gn) out $&v(out) vref $&v(vref)"
+echo "op check: input settle gp $&v(xch.xlead.gp) gn $&v(xch.xlead.gn) out $&v(out) vref $&v(vref)"
 ac dec 40 1e-3 100
-let hgp = mag(v(xch.gp)/v(sigp))
+let hgp = mag(v(xch.xlead.gp)/v(sigp))
 let hgp_db = db(hgp)
 let edge_gp = hgp_db[length(hgp_db) - 1] - 3
 meas ac fgp_hz when hgp_db=$&edge_gp rise=1
@@ -48,7 +48,7 @@ alter vrgn dc = 0
 alter vsgp dc = 0
 alter vsgn dc = $&vhigh
 op
-echo "op check: output settle gp $&v(xch.gp) gn $&v(xch.gn) out $&v(out) vref $&v(vref)"
+echo "op check: output settle gp $&v(xch.xlead.gp) gn $&v(xch.xlead.gn) out $&v(out) vref $&v(vref)"
 ac dec 40 1e-3 100
 let gain = db(v(out)/(v(sigp)-v(sign)))
 let edge_out = gain[length(gain) - 1] - 3

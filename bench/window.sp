@@ -36,8 +36,8 @@ set shunt = 0
 foreach cm 0.45 0.55
   alter vref dc = $cm
   op
-  let gp_mv = 1e3*(v(xch.gp) - v(vref))
-  let gn_mv = 1e3*(v(xch.gn) - v(vref))
+  let gp_mv = 1e3*(v(xch.xlead.gp) - v(vref))
+  let gn_mv = 1e3*(v(xch.xlead.gn) - v(vref))
 
   * Some mismatch samples at 0 C and 1.3 V defeat gmin and source stepping
   * and fall back to a transient op with the gates off vref. The op is then
@@ -47,12 +47,12 @@ foreach cm 0.45 0.55
       option gshunt=$trial
       set shunt = $trial
       op
-      let gp_mv = 1e3*(v(xch.gp) - v(vref))
-      let gn_mv = 1e3*(v(xch.gn) - v(vref))
+      let gp_mv = 1e3*(v(xch.xlead.gp) - v(vref))
+      let gn_mv = 1e3*(v(xch.xlead.gn) - v(vref))
     end
   end
   let ibias_op = 1e6*@m.xch.xbias.xn3u.msky130_fd_pr__nfet_01v8_lvt[id]
-  echo "op check: cm $cm ibias uA $&ibias_op gn-gp $&v(xch.gn) $&v(xch.gp) out vref $&v(out) $&v(vref) pbias $&v(xch.pbias) node shunt $shunt S"
+  echo "op check: cm $cm ibias uA $&ibias_op gn-gp $&v(xch.xlead.gn) $&v(xch.xlead.gp) out vref $&v(out) $&v(vref) pbias $&v(xch.xlead.pbias) node shunt $shunt S"
 
   * gates on vref
   echo "gate check: gp $&gp_mv mV gn $&gn_mv mV from vref"
@@ -62,15 +62,15 @@ foreach cm 0.45 0.55
   end
 
   let edge = 4*v(ut)
-  let tail[k] = v(vdd) - v(xch.xota.tail) - edge
-  let pair[k] = vecmin(v(xch.xota.tail) - v(xch.o1)) - edge
-  let pairn = v(xch.xota.tail) - v(xch.dn) - edge
+  let tail[k] = v(vdd) - v(xch.xlead.xota.tail) - edge
+  let pair[k] = vecmin(v(xch.xlead.xota.tail) - v(xch.xlead.o1)) - edge
+  let pairn = v(xch.xlead.xota.tail) - v(xch.xlead.dn) - edge
   if pairn < pair[k]
     let pair[k] = pairn
   end
-  let load[k] = v(xch.o1) - v(xch.xota.split) - edge
+  let load[k] = v(xch.xlead.o1) - v(xch.xlead.xota.split) - edge
   let source[k] = v(vdd) - v(out) - edge
-  let driver[k] = v(out) - v(xch.xout.dsplit) - edge
+  let driver[k] = v(out) - v(xch.xlead.xout.dsplit) - edge
   let k = k + 1
 end
 let tail_margin_mv = 1000*vecmin(tail)

@@ -110,7 +110,7 @@ def main() -> int:
                              plot.real("v(settle_gp)"), plot.real("v(settle_gn)"))
         check_sequence(seen)
         figures = recovery.event_figures(time, plot.real("v(out)"), plot.real("v(vref)"),
-                                         plot.real("v(xch.gp)"), plot.real("v(xch.gn)"),
+                                         plot.real("v(xch.xlead.gp)"), plot.real("v(xch.xlead.gn)"),
                                          seen.event, first=True)
     except (rawfile.RawFileError, RecoveryError) as error:
         if seen is not None:

@@ -24,7 +24,7 @@ SUPPLY_RAMP_S   = 10e-3
 FIT_FLOOR_MV    = 2.0
 EXPECTED_PP_V   = 0.5
 RAW_NAMES       = {"release": "recovery.raw", "record": "record.raw"}
-VECTORS         = ("time", "v(out)", "v(vref)", "v(xch.gp)", "v(xch.gn)",
+VECTORS         = ("time", "v(out)", "v(vref)", "v(xch.xlead.gp)", "v(xch.xlead.gn)",
                    "v(restore_gp)", "v(restore_gn)", "v(settle_gp)", "v(settle_gn)")
 
 
@@ -272,7 +272,7 @@ def main(argv=None) -> int:
         plot = rawfile.find_plot(rawfile.read(Path(folder) / RAW_NAMES[mode]), *VECTORS)
         time = plot.real("time")
         out, vref = plot.real("v(out)"), plot.real("v(vref)")
-        gp, gn = plot.real("v(xch.gp)"), plot.real("v(xch.gn)")
+        gp, gn = plot.real("v(xch.xlead.gp)"), plot.real("v(xch.xlead.gn)")
         events = sequence(time, plot.real("v(restore_gp)"), plot.real("v(restore_gn)"),
                           plot.real("v(settle_gp)"), plot.real("v(settle_gn)"))
         if mode == "release" and len(events) != 1:

@@ -162,8 +162,8 @@ def run_post(folder, kind="record"):
 
 def write_record(path, wave, drop=None, kind="record"):
     names = [name for name in recovery.VECTORS if name != drop]
-    keys = {"time": "time", "v(out)": "out", "v(vref)": "vref", "v(xch.gp)": "gp",
-            "v(xch.gn)": "gn", "v(restore_gp)": "restore_gp", "v(restore_gn)": "restore_gn",
+    keys = {"time": "time", "v(out)": "out", "v(vref)": "vref", "v(xch.xlead.gp)": "gp",
+            "v(xch.xlead.gn)": "gn", "v(restore_gp)": "restore_gp", "v(restore_gn)": "restore_gn",
             "v(settle_gp)": "settle_gp", "v(settle_gn)": "settle_gn"}
     plot = rawfile.Plot(title="recovery", name="Transient Analysis", flags=("real",),
                         variables=names,
