@@ -2,7 +2,7 @@
 
 <!-- Written by make datasheet (cowbird/datasheet.py) from a sign-off run. Edit the generator, not this file. -->
 
-Every figure and plot below comes from the sign-off run of 2026-12-26 02:20 UTC (`make check`, verdict OPEN), unless its caption names another run.
+Every figure and plot below comes from the sign-off run of 2026-12-26 02:34 UTC (`make check`, verdict OPEN), unless its caption names another run.
 
 ## 1. Description
 
@@ -261,11 +261,11 @@ Figure 1. OTA core layout, drawn by `layout/cowbird_ota.tcl`.
 
 ![Gain against frequency](gain.png)
 
-Figure 2. Gain against frequency at tt, ss, ff, sf, fs, `ac` bench, the sign-off run of 2026-12-26 02:20 UTC (`make check`, verdict OPEN).
+Figure 2. Gain against frequency at tt, ss, ff, sf, fs, `ac` bench, the sign-off run of 2026-12-26 02:34 UTC (`make check`, verdict OPEN).
 
 ![Input noise density](noise_density.png)
 
-Figure 3. Input-referred noise density from 0.5 to 250 Hz at tt, ss, ff, sf, fs, `noise` bench, the sign-off run of 2026-12-26 02:20 UTC (`make check`, verdict OPEN). It is the channel's `.noise` plus 4kT Re(Y) of each gate network through its transfer to the input.
+Figure 3. Input-referred noise density from 0.5 to 250 Hz at tt, ss, ff, sf, fs, `noise` bench, the sign-off run of 2026-12-26 02:34 UTC (`make check`, verdict OPEN). It is the channel's `.noise` plus 4kT Re(Y) of each gate network through its transfer to the input.
 
 ![ECG record on the model](ecg.png)
 
