@@ -147,7 +147,7 @@ The project needs ngspice 45 (with d_cosim), Magic, netgen and KLayout, OpenVAF,
 
 | Folder | Contents |
 |---|---|
-| `spice/` | One hand-written subcircuit a block |
+| `spice/` | One hand-written subcircuit a block; `cowbird_channel` is the bias cell plus one `cowbird_lead`, and `cowbird_rld` is the right-leg drive of the front end |
 | `bench/` | ngspice testbenches, one a bench, the model's block decks, and the includes that most channel decks share (supplies and code 16, control pins in the normal state, electrodes, the channel instance, the operating-point checks) |
 | `layout/` | Magic script of the OTA core, and the script that draws its PNG |
 | `rtl/` | `cowbird_control` and its Icarus testbenches |

@@ -238,3 +238,7 @@ The drive senses the electrodes' common mode through three 0.4 pF capacitors int
 **Nanoampere copies moved with the corner.** Copied straight from the wide bias diode, the nA copies moved by two times between ss and ff. They come from a second diode of eight 0.55/20 units, the unit of the copies.
 
 **The return path drifts with the mains swing.** In a scratch transient at tt with 230 Vrms through 2 pF and the resistive electrode, `rl` swung plus and minus 200 mV and its mean drifted low by 32 mV in 0.6 s, still moving, because the bounded return stacks rectify the swing on `rl`. A linear 120 Gohm return showed no drift. This stands in `signoff/pending` for the front end.
+
+**The channel as a lead.** `cowbird_channel` is the bias cell plus one `cowbird_lead` (OTA, output stage, feedback network and their wire estimates), the cell the front end will use for both leads. The benches probe the lead's nets as `xch.xlead.*`. All 372 figures of the sign-off run read exactly as before the split.
+
+**Two more sinks in the bias cell broke operating points at ss.** A first try added the second lead's 1.0 uA sink and the drive's 0.1 uA sink to `cowbird_bias`, unused in the channel. Left open, their drains floated and the pseudo-resistor bench's operating point at ss failed; tied to `vss`, the model's run of the noise bench at ss fell back to a transient operating point in a later analysis (`make check`). The change was taken back, and the sinks wait for the front end, where they carry their current.
