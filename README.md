@@ -69,7 +69,7 @@ The channel is specified over these operating conditions.
 
 ## 2. Results
 
-The figures below come from `signoff run signoff/cowbird.toml` in `make check`, the sign-off run of 2026-12-26 02:34 UTC that the datasheet names, and `.ci/run` in a fresh clone of this tree reached the same verdict (corners tt, ss, ff, sf and fs; 30 mismatch samples at tt where a row says so). The OTA core is simulated from its extracted layout, and the bias, output stage and feedback network from their schematics with junction areas and estimated wire loads. The logic rows come from Icarus and from the OpenROAD flow at its slow and fast corners. The worst value over the corners is given, with the bench that measures it.
+The figures below come from `signoff run signoff/cowbird.toml` in `make check`, the sign-off run of 2026-12-26 02:50 UTC that the datasheet names, and `.ci/run` in a fresh clone of this tree reached the same verdict (corners tt, ss, ff, sf and fs; 30 mismatch samples at tt where a row says so). The OTA core is simulated from its extracted layout, and the bias, output stage and feedback network from their schematics with junction areas and estimated wire loads. The logic rows come from Icarus and from the OpenROAD flow at its slow and fast corners. The worst value over the corners is given, with the bench that measures it.
 
 | Row | Limit | Worst | Corner | Bench | Status |
 |---|---|---|---|---|---|

@@ -2,7 +2,7 @@
 
 <!-- Written by make datasheet (cowbird/datasheet.py) from a sign-off run. Edit the generator, not this file. -->
 
-Every figure and plot below comes from the sign-off run of 2026-12-26 02:34 UTC (`make check`, verdict OPEN), unless its caption names another run.
+Every figure and plot below comes from the sign-off run of 2026-12-26 02:50 UTC (`make check`, verdict OPEN), unless its caption names another run.
 
 ## 1. Description
 
@@ -261,11 +261,11 @@ Figure 1. OTA core layout, drawn by `layout/cowbird_ota.tcl`.
 
 ![Gain against frequency](gain.png)
 
-Figure 2. Gain against frequency at tt, ss, ff, sf, fs, `ac` bench, the sign-off run of 2026-12-26 02:34 UTC (`make check`, verdict OPEN).
+Figure 2. Gain against frequency at tt, ss, ff, sf, fs, `ac` bench, the sign-off run of 2026-12-26 02:50 UTC (`make check`, verdict OPEN).
 
 ![Input noise density](noise_density.png)
 
-Figure 3. Input-referred noise density from 0.5 to 250 Hz at tt, ss, ff, sf, fs, `noise` bench, the sign-off run of 2026-12-26 02:34 UTC (`make check`, verdict OPEN). It is the channel's `.noise` plus 4kT Re(Y) of each gate network through its transfer to the input.
+Figure 3. Input-referred noise density from 0.5 to 250 Hz at tt, ss, ff, sf, fs, `noise` bench, the sign-off run of 2026-12-26 02:50 UTC (`make check`, verdict OPEN). It is the channel's `.noise` plus 4kT Re(Y) of each gate network through its transfer to the input.
 
 ![ECG record on the model](ecg.png)
 
@@ -292,6 +292,6 @@ The following rows and parts are not met or not built yet.
 | `stretch_noise` | the stretch noise row (4 uVrms, printed only) reads 5.18 uVrms at ff and 4.19 at fs with each gate network's 4kT Re(Y) counted; the switch diffusion and the shared p+ drain at each gate alone give about 3.8 pS at 70 C, and meeting it needs a restore that adds no diffusion at the gates |
 | `crossing_recovery` | at the eight crossings of runs/crossings.txt (final network, no mismatch) the power-up with cowbird_control reads 10.1 to 13.0 mV at four of them against 10 (worst x_ff_cold_lo), the input settle time constant 1.03 s at x_ss_hi and 0.20 and 0.29 s at x_ff_lo and x_ff_rh, the output settle time constant 1.82 s at x_ff_rh and 0.142 s at x_ff_cold_lo, and the gp pseudo-resistor rows miss as at the corners; input_settle_error, release_baseline (at most 17.3 mV), release_step (at most 14.3 mV) and release_swing are met there, for the causes of the recovery rows above |
 | `offset_with_signal` | the power-up with the signal present over 30 mismatch samples at tt (make records, runs/records.txt) reads a baseline of up to 39.5 mV (sigma 13.0 mV) against the 25 mV of offset_mismatch, which CI judges at rest (at most 1.1 mV); the OTA's own offset, 118 times over (sigma 25 mV), explains part of it (correlation 0.52 with the baseline, 0.61 with the release step) and output settle removes about three quarters of that term in its second; no offset storage has been built (review finding E1) |
-| `front_end` | the three-lead front end of the architecture (section 5) is built only in part: the right-leg drive cowbird_rld is built and judged alone (drive_* rows, with each lead's input as 20 pF); cowbird_lead, the bias cell's second 1.0 uA sink and the drive's 0.1 uA sink, the top cowbird_afe and the rows judged on it (gain of each lead, crosstalk, the 14 uA supply, common-mode attenuation and drive margin with the leads in place, rl DC level, the 300 mV electrode step, rl shorts and the power-up of both leads) are not built yet |
+| `front_end` | the three-lead front end of the architecture (section 5) is built only in part: the right-leg drive cowbird_rld is built and judged alone (drive_* rows, with each lead's input as 20 pF), and the channel is now the bias cell plus one cowbird_lead; the bias cell's second 1.0 uA sink and the drive's 0.1 uA sink (a first try broke operating points at ss, design notes, section 11), the top cowbird_afe and the rows judged on it (gain of each lead, crosstalk, the 14 uA supply, common-mode attenuation and drive margin with the leads in place, rl DC level, the 300 mV electrode step, rl shorts and the power-up of both leads) are not built yet |
 | `stretch_drive_attenuation` | the drive's common-mode attenuation goal (26 dB, printed only) reads 21.3 to 26.0 dB at the five corners (met at ff alone); the loop gain at 50 Hz is 21 to 26 dB, and the drive's output resistance through the 51 kOhm electrode takes the rest |
 | `drive_mains_drift` | with 230 Vrms of mains through 2 pF and the resistive 1 MOhm rl electrode, rl drifts low by about 32 mV in 0.6 s at tt and was still moving, because the drive's bounded return path pumps charge with the mains swing on rl (a scratch transient at tt, not a bench; a linear return of the same resistance shows no drift); the leads' common-mode window is 50 mV, so the return path needs a servo that does not see the mains before the front end is built |
