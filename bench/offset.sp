@@ -42,8 +42,9 @@ vsign  sign  0     0
 .control
 set num_threads=1
 
-* With no signal the step is capped at 1 ms. The release edges are
-* breakpoints of the control sources, so they are resolved at any cap.
+* With no signal the step is capped at 1 ms. Between caps of 50 us and
+* 2 ms the offset at tt read from -1.6 to +2.2 mV, small against the row's
+* 25 mV.
 save out vref
 tran 1m 2.612 0 1m uic
 meas tran out_mean avg v(out) from=2.512 to=2.612

@@ -35,10 +35,9 @@ def samples_of(log: Path) -> int:
 def fault_benches(config: Path = CONFIG) -> list[str]:
     """Bench of the row that each planted fault must fail."""
     text = tomllib.loads(config.read_text())
-    rows = {}
-    for name in [config] + [Path(text["include"])] if "include" in text else [config]:
-        for spec in tomllib.loads(Path(name).read_text()).get("spec", []):
-            rows[spec["name"]] = spec["figure"].split(".")[0]
+    included = tomllib.loads(Path(text["include"]).read_text()) if "include" in text else {}
+    rows = {spec["name"]: spec["figure"].split(".")[0]
+            for spec in text.get("spec", []) + included.get("spec", [])}
     benches = []
     for fault in text.get("fault", []):
         row = fault["fails"].split(":", 1)[1]

@@ -111,6 +111,11 @@ def window_mean(time, value, start: float, stop: float, points: int = 4000) -> f
     return float(np.mean(np.interp(grid, time, value)))
 
 
+def mean_from_vref_mv(time, value, vref, start: float, stop: float) -> float:
+    """Mean of a waveform less the mean of vref over [start, stop), in mV."""
+    return 1e3 * (window_mean(time, value, start, stop) - window_mean(time, vref, start, stop))
+
+
 def period_means(time, value, start: float, stop: float, period: float):
     """Centres and means of the whole periods between start and stop."""
     count = int((stop - start) / period + 1e-9)
@@ -156,18 +161,13 @@ def event_figures(time, out, vref, gp, gn, event: Event, first: bool) -> EventFi
     restore_error = 1e3 * max(abs(at(gp) - at(vref)), abs(at(gn) - at(vref)),
                               abs(at(out) - at(vref)))
 
-    gp_error = 1e3 * (window_mean(time, gp, event.output_settle - MAINS_PERIOD_S, event.output_settle)
-                      - window_mean(time, vref, event.output_settle - MAINS_PERIOD_S,
-                                    event.output_settle))
-
-    release_step = 1e3 * (window_mean(time, out, event.output_settle,
-                                      event.output_settle + RELEASE_STEP_S)
-                          - window_mean(time, vref, event.output_settle,
-                                        event.output_settle + RELEASE_STEP_S))
+    gp_error = mean_from_vref_mv(time, gp, vref, event.output_settle - MAINS_PERIOD_S,
+                                 event.output_settle)
+    release_step = mean_from_vref_mv(time, out, vref, event.output_settle,
+                                     event.output_settle + RELEASE_STEP_S)
 
     after = event.normal
-    baseline = 1e3 * (window_mean(time, out, after, after + SIGNAL_PERIOD_S)
-                      - window_mean(time, vref, after, after + SIGNAL_PERIOD_S))
+    baseline = mean_from_vref_mv(time, out, vref, after, after + SIGNAL_PERIOD_S)
     mask = (time >= after) & (time < after + SIGNAL_PERIOD_S)
     if np.count_nonzero(mask) < 20:
         raise RecoveryError("too few samples after output settle to judge the swing")
@@ -189,10 +189,6 @@ def _seconds(value: float | None) -> str:
 
 
 # ------------------------------------------------------------------------
-# Sign-off post script
-# ------------------------------------------------------------------------
-
-# ------------------------------------------------------------------------
 # Offset term against the power-up, per mismatch sample
 # ------------------------------------------------------------------------
 
@@ -207,10 +203,9 @@ def powerup_offsets(raw: Path) -> tuple[float, float]:
     events = sequence(time, plot.real("v(restore_gp)"), plot.real("v(restore_gn)"),
                       plot.real("v(settle_gp)"), plot.real("v(settle_gn)"))
     event = events[0]
-    mean = lambda start, stop: 1e3 * (window_mean(time, out, start, stop)
-                                      - window_mean(time, vref, start, stop))
-    return (mean(event.output_settle, event.output_settle + RELEASE_STEP_S),
-            mean(event.normal, event.normal + SIGNAL_PERIOD_S))
+    return (mean_from_vref_mv(time, out, vref, event.output_settle,
+                              event.output_settle + RELEASE_STEP_S),
+            mean_from_vref_mv(time, out, vref, event.normal, event.normal + SIGNAL_PERIOD_S))
 
 
 def compare(folder: Path) -> int:
@@ -246,6 +241,10 @@ def compare(folder: Path) -> int:
           f"sigma {np.std(table[:, 4]):.2f} mV over {len(rows)} samples")
     return 0
 
+
+# ------------------------------------------------------------------------
+# Sign-off post script
+# ------------------------------------------------------------------------
 
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv

@@ -223,7 +223,7 @@ The 20 Hz signal present at the loop closure makes about three quarters of it, w
 
 ## 10. Sign-off cost
 
-**A sign-off that missed its time on a slower machine.** The 13 s five-event recovery record and the co-simulated power-up took 28.5 and 24.2 CPU-min at tt on a slower machine, against 5.5 and 9 on this one, and the 30 offset samples 4 to 8 minutes each. The release bench is now one release from a restore operating point at the signal crest and mains trough (about 55 CPU-s), the power-up keeps the logic with a digital clock (about 55 CPU-s), the offset bench runs its 30 samples at rest with a 1 ms cap (about 17 CPU-s each), the pseudo-resistor sweeps take 5 mV steps with the same figures at every corner (about 22 CPU-s instead of 148), and the channel bench a 40 us cap, where THD and the mains products read as at 20 us. The five-event record and the signal-present mismatch run are `make records`. `make cost` runs every bench at every corner on its own and writes `runs/ci_cost.txt`.
+**A sign-off that missed its time on a slower machine.** The 13 s five-event recovery record and the co-simulated power-up took 28.5 and 24.2 CPU-min at tt on a slower machine, against 5.5 and 9 on this one, and the 30 offset samples 4 to 8 minutes each. The release bench is now one release from a restore operating point at the signal crest and mains trough (about 55 CPU-s), the power-up keeps the logic with a digital clock (about 55 CPU-s), the offset bench runs its 30 samples at rest with a 1 ms cap (about 17 CPU-s each; between caps of 50 us and 2 ms its tt figure read -1.6 to +2.2 mV, on the network before the input settle changes), the pseudo-resistor sweeps take 5 mV steps with the same figures at every corner (about 22 CPU-s instead of 148), and the channel bench a 40 us cap, where THD and the mains products read as at 20 us. The five-event record and the signal-present mismatch run are `make records`. `make cost` runs every bench at every corner on its own and writes `runs/ci_cost.txt`.
 
 ## 11. Right-leg drive
 
