@@ -153,7 +153,7 @@ The 20 Hz signal present at the loop closure makes about three quarters of it, w
 
 **The five-event record.** On the final network the record (`make records`, 50 us cap and reltol 1e-4, about 15 CPU-min a corner) reads the power-up at 3.7 to 13.1 mV (13.1 at tt, where the co-simulated power-up reads 9.1 mV), the release baselines after the crest and trough releases and the two electrode steps at 1.5 to 13.7 mV, the release steps at most 9.8 mV and `gp` at most 6.5 mV (sf). The power-up and the releases differ in the instant of the release, as the decomposition above found.
 
-**Operating points at 0 C away from the corners' supplies.** At ff with 1.1 V, and at tt and fs with 1.3 V, all at 0 C, the noise bench's operating point failed gmin and source stepping and fell back to a transient one with the gates 0.1 to 0.4 V under `vref`, while `ac` converged at the same points. Without the admittance replica it converges, and neither a nodeset, the KLU solver, more stepping nor a VCVS copy of `pbias` to the replica helped. A shunt of 1e-18 S on every node cures two of the points and 3e-18 S the third, but neither value serves all three. The noise bench therefore takes the op again with 1e-18, 3e-18 and then 1e-17 S only when the gates are off `vref`, and prints the shunt it used; the figures at the five corners do not move. Two of the window bench's 30 mismatch samples at fs, 1.3 V, 0 C failed the same way and are cured the same way.
+**Operating points at 0 C away from the corners' supplies.** At ff with 1.1 V, and at tt and fs with 1.3 V, all at 0 C, the noise bench's operating point failed gmin and source stepping and fell back to a transient one with the gates 0.1 to 0.4 V under `vref`, while `ac` converged at the same points. Without the admittance replica it converges, and neither a nodeset, the KLU solver, more stepping nor a VCVS copy of `pbias` to the replica helped. A shunt of 1e-18 S on every node cures two of the points and 3e-18 S the third, but neither value serves all three. The noise bench therefore takes the op again with 1e-18, 3e-18 and then 1e-17 S only when the gates are off `vref`, and prints the shunt it used; the figures at the five corners do not move. Two of the window bench's 30 mismatch samples at fs, 1.3 V, 0 C failed the same way and are cured the same way. With the retry in place the noise bench first lost its spectrum, because it named the plot `noise1` and the extra operating points shift the plot numbers; it now takes the plot before the integrated one.
 
 ## 5. OTA layout
 
